@@ -13,7 +13,8 @@ from ngspice import Ngspice, SimulationError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
-SECTIONS = [CELLS / f"section{index}.spice" for index in (1, 2, 3)]
+# section1 is a listed cell and comes with $SIGNOFF_NETLIST, drawn and extracted or as its schematic
+SECTIONS = [CELLS / f"section{index}.spice" for index in (2, 3)]
 TOP = CELLS / "bakshift.spice"
 
 F_IF = 4.092e6

@@ -25,10 +25,4 @@ xm5 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps
 * keeps the pole of the shared vcmfb line above the common-mode loop crossover
 xm6 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm7 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* WIRING
-* estimated wire loads of the unit's own routing
-cw1 outp vss 1f
-cw2 outn vss 1f
-cw3 tail vss 0.5f
 .ends gm_unit

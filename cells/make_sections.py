@@ -7,7 +7,11 @@ from pathlib import Path
 CAP_SIDE_UM = 10            # one 10 um x 10 um MIM square, about 0.206 pF
 BOTTOM_PLATE_FF = 4         # estimated met3 bottom-plate load of one square
 NODE_WIRE_FF = 20           # estimated routing load of one node side
+UNIT_WIRE_FF = 1            # estimated drain wiring of one unit, on each output side
 CMFB_LINE_FF = 100          # estimated routing load of a vcmfb line across the section
+
+# Section1 is drawn, so its extracted netlist carries the real wiring and LVS refuses ideal capacitors.
+DRAWN = {1}
 
 # NODES
 # Each transconductor is (units, input node, sign); the sign is that of the current into the node for a
@@ -62,13 +66,16 @@ def section(index):
         for side in (p, n):
             for copy in range(plan["grounded"]):
                 lines.append(f"xc{path}g{side[-1]}_{copy} {side} vss sky130_fd_pr__cap_mim_m3_1 w={CAP_SIDE_UM} l={CAP_SIDE_UM}")
-        wire = NODE_WIRE_FF + BOTTOM_PLATE_FF * plan["floating"] / 2
-        lines += ["* estimated wire and bottom-plate loads",
-                  f"cw{path}p {p} vss {wire:g}f", f"cw{path}n {n} vss {wire:g}f"]
+        units = sum(count for count, _, _ in plan["ladder"]) + plan["cross"]
+        wire = NODE_WIRE_FF + UNIT_WIRE_FF * units + BOTTOM_PLATE_FF * plan["floating"] / 2
+        if index not in DRAWN:
+            lines += ["* estimated wire, unit drain and bottom-plate loads",
+                      f"cw{path}p {p} vss {wire:g}f", f"cw{path}n {n} vss {wire:g}f"]
 
         lines += ["", f"* {path.upper()} PATH COMMON-MODE FEEDBACK",
-                  f"xcm{path} {p} {n} vcm cmfb{path}_amp vbn vdd vss cmfb",
-                  f"cw{path}cm cmfb{path}_load vss {CMFB_LINE_FF}f"]
+                  f"xcm{path} {p} {n} vcm cmfb{path}_amp vbn vdd vss cmfb"]
+        if index not in DRAWN:
+            lines.append(f"cw{path}cm cmfb{path}_load vss {CMFB_LINE_FF}f")
 
     lines += [f".ends section{index}", ""]
     return "\n".join(lines)
