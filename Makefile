@@ -26,7 +26,7 @@ check: sections test
 	done; exit $$status
 
 # REVIEW RUNS, RECORDED IN doc/review_runs.rst
-review: review-codes review-unit review-drift review-headroom review-cpu review-redraw
+review: review-codes review-unit review-drift review-headroom review-cpu review-redraw review-crossings
 
 review-codes:
 	$(SIGNOFF) sim $(CONFIG) codes
@@ -45,3 +45,22 @@ review-cpu:
 	$(SIGNOFF) sim $(CONFIG) sweep_cpu --corner tt
 review-redraw:
 	$(SIGNOFF) sim $(CONFIG) irr --corner ss --samples 4 --out build/redraw
+
+# Crossings of the specification's ranges, from review/crossings.toml. Each run goes on when one
+# before it misses a row, and headroom takes the code that the trim run at 1 pF chose.
+CROSSINGS := review/crossings.toml
+CROSSING_FLAGS := --samples 0 -j 3
+define crossing
+	-$(SIGNOFF) sim $(CROSSINGS) unit --corner $(1) $(CROSSING_FLAGS) --out build/review/crossings_$(1)_unit
+	-$(SIGNOFF) sim $(CROSSINGS) cmfb_loop --corner $(1) --at temp=$(2) --at vdd=$(3) $(CROSSING_FLAGS) --out build/review/crossings_$(1)_cmfb_loop
+	-$(SIGNOFF) sim $(CROSSINGS) bias_startup --corner $(1) --at temp=$(2) --at vdd=$(3) $(CROSSING_FLAGS) --out build/review/crossings_$(1)_bias_startup
+	-$(SIGNOFF) sim $(CROSSINGS) codes --corner $(1) $(CROSSING_FLAGS) --out build/review/crossings_$(1)_codes
+	-$(SIGNOFF) sim $(CROSSINGS) trim --corner $(1) --at temp=$(2) --at vdd=$(3) --at cload=1p,1.5p $(CROSSING_FLAGS) --out build/review/crossings_$(1)_trim
+	-code=$$(sed -n 's/^code = //p' build/review/crossings_$(1)_trim/spec/trim/$(1)_cload_1p_*/command.log); \
+	$(SIGNOFF) sim $(CROSSINGS) headroom --corner $(1) --at temp=$(2) --at vdd=$(3) --at code=$${code:?no trim code} $(CROSSING_FLAGS) --out build/review/crossings_$(1)_headroom
+endef
+.PHONY: review-crossings
+review-crossings:
+	$(call crossing,xs_cold,-20,1.62)
+	$(call crossing,xf_hot_rc,85,1.62)
+	$(call crossing,xf_hot,85,1.62)

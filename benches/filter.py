@@ -82,29 +82,45 @@ def filter_fixture(point, waveforms=None, supply=None, dut=None):
     waveforms maps an input pin to the expression of its transient source in series with the AC one, and
     supply is the supply's transient function. dut replaces the instance of the top cell.
     """
-    waveforms = waveforms or {}
     cload = point["cload"]
     lines = [
-        "* SUPPLY",
-        f"vsupply vdd 0 dc {TRIM_VDD} {supply or ''}",
+        *supply_lines(supply),
         "",
         "* DEVICE",
         *(dut or ["xdut iin_p iin_n qin_p qin_n iout_p iout_n qout_p qout_n t0 t1 t2 t3 t4 vcm vdd 0 bakshift"]),
         "",
-        "* INPUTS",
-        "* AC sources carry the +f phasors; the tran_ sources in series carry each bench's own waveform.",
+        *input_lines(waveforms),
+        "",
+        *trim_pin_lines(),
+        "",
+        "* LOADS",
     ]
+    for name in ("iout_p", "iout_n", "qout_p", "qout_n"):
+        lines.append(f"cload_{name} {name} 0 {cload}")
+    return lines
+
+
+def supply_lines(supply=None):
+    return ["* SUPPLY", f"vsupply vdd 0 dc {TRIM_VDD} {supply or ''}"]
+
+
+def input_lines(waveforms=None):
+    """The four input pins from 1 kOhm at vcm; AC sources carry the +f phasors and tran_ sources in series
+    carry each bench's own waveform."""
+    waveforms = waveforms or {}
+    lines = ["* INPUTS"]
     for name, phase in (("iin_p", 0), ("iin_n", 180), ("qin_p", -90), ("qin_n", 90)):
         transient = f"btran_{name} src_{name} ac_{name} v = {waveforms[name]}" if name in waveforms \
             else f"vtran_{name} src_{name} ac_{name} dc 0"
         lines += [f"vac_{name} ac_{name} vcm dc 0 ac 0.5 {phase}", transient,
                   f"rsrc_{name} src_{name} {name} {SOURCE_OHMS}"]
-    lines += ["", "* TRIM PINS"]
+    return lines
+
+
+def trim_pin_lines():
+    lines = ["* TRIM PINS"]
     for bit in range(BITS):
         lines += [f"vpin_t{bit} pin_t{bit} 0 dc 0 pulse(0 0 0 1n 1n 1 2)", f"rpin_t{bit} pin_t{bit} t{bit} {SOURCE_OHMS}"]
-    lines += ["", "* LOADS"]
-    for name in ("iout_p", "iout_n", "qout_p", "qout_n"):
-        lines.append(f"cload_{name} {name} 0 {cload}")
     return lines
 
 
@@ -114,12 +130,12 @@ def spice_lines(text):
     return [line.strip() for line in joined.splitlines() if line.strip() and not line.lstrip().startswith("*")]
 
 
-def top_lines(open_nodes=(), iref_meter=False):
+def top_lines(open_loops=(), iref_meter=False):
     """The top cell's own netlist, flattened one level into the bench, for probes that need its inner nets.
 
-    The bench's nets carry the top's port names, with vss as ground. The I path's common-mode loop of each
-    node in open_nodes is opened at a Tian probe (the amplifier drives the probe and the load gates sit
-    behind it), and iref_meter puts an ammeter between the reference and the trim.
+    The bench's nets carry the top's port names, with vss as ground. Each common-mode loop in open_loops,
+    named by node and path as in "2q", is opened at a Tian probe (the amplifier drives the probe and the
+    load gates sit behind it), and iref_meter puts an ammeter between the reference and the trim.
     """
     lines, inside = [], False
     for line in spice_lines(TOP.read_text()):
@@ -140,9 +156,9 @@ def top_lines(open_nodes=(), iref_meter=False):
     if iref_meter:
         edit(" xbias iref ", " xbias iref_bias ")
         lines.append("vsense iref_bias iref dc 0")
-    for node in open_nodes:
-        edit(f" cm{node}i cm{node}i ", f" cm{node}i cm{node}i_load ")
-        lines += [f"vprobe{node} cm{node}i cm{node}i_load dc 0 ac 0", f"iprobe{node} 0 cm{node}i dc 0 ac 0"]
+    for loop in open_loops:
+        edit(f" cm{loop} cm{loop} ", f" cm{loop} cm{loop}_load ")
+        lines += [f"vprobe{loop} cm{loop} cm{loop}_load dc 0 ac 0", f"iprobe{loop} 0 cm{loop} dc 0 ac 0"]
     return lines
 
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Image rejection at 4.092 MHz after trim, worse of the I and Q outputs, with the sample's trimmed f0."""
 
-from filter import F_IF, Filter, condition, filter_fixture, report, run
+from filter import F_IF, TRIM_TEMP, TRIM_VDD, Filter, condition, filter_fixture, report, run
 from measure import image_rejection_db, worst
 
 SPOT = (F_IF, F_IF, 1)
@@ -31,11 +31,11 @@ def main():
     at_run = rejection(dut)
 
     # The draw must survive the switch of temperature and supply, so go back and compare.
-    dut.set_condition(27, 1.8)
+    dut.set_condition(TRIM_TEMP, TRIM_VDD)
     again = rejection(dut)
     print(f"seed {point['seed']}: code {code}, trimmed f0 {trimmed_f0 / 1e6:.4f} MHz; rejection I/Q "
-          f"{at_trim[0]:.3f}/{at_trim[1]:.3f} dB at 27 C 1.8 V, {at_run[0]:.3f}/{at_run[1]:.3f} dB at "
-          f"{point['temp']:g} C {point['vdd']:g} V, {again[0]:.3f}/{again[1]:.3f} dB back at 27 C 1.8 V")
+          f"{at_trim[0]:.3f}/{at_trim[1]:.3f} dB at {TRIM_TEMP:g} C {TRIM_VDD:g} V, {at_run[0]:.3f}/{at_run[1]:.3f} dB at "
+          f"{point['temp']:g} C {point['vdd']:g} V, {again[0]:.3f}/{again[1]:.3f} dB back at {TRIM_TEMP:g} C {TRIM_VDD:g} V")
     report("irr_db", worst(at_run, "min"))
     report("f0_trimmed_mhz", trimmed_f0 / 1e6)
     report("code", code)

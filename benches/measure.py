@@ -120,6 +120,27 @@ def f0_bw(freq, mag):
     return 0.5 * (f_low + f_high), f_high - f_low
 
 
+def peak_frequency(freq, mag):
+    """Frequency of the response's peak, in Hz.
+
+    1/mag^2 of a single complex pole is a parabola in f, so a parabola through the sample at the
+    maximum and its two neighbours gives the pole's centre exactly, between sweep points.
+    """
+    freq, mag = _sweep(freq, mag, "mag")
+    if np.any(mag <= 0):
+        raise MeasureError("mag holds zero or negative values")
+    peak = int(np.argmax(mag))
+    if peak == 0 or peak == freq.size - 1:
+        raise MeasureError("the peak lies at an end of the sweep")
+
+    x = freq[peak - 1:peak + 2]
+    y = 1.0 / mag[peak - 1:peak + 2] ** 2
+    curvature, slope, _ = np.polyfit(x - x[1], y, 2)
+    if curvature <= 0:
+        raise MeasureError("the response has no rounded peak")
+    return float(x[1] - slope / (2.0 * curvature))
+
+
 def _magnitude(name, values):
     if values is None:
         raise MeasureError(f"{name} is missing")

@@ -121,12 +121,25 @@ def test_condition_refuses_a_garbled_load(monkeypatch, tmp_path):
 # TOP CELL IN THE BENCH
 
 def test_top_lines_opens_only_the_named_loop():
-    lines = bench.top_lines(open_nodes=(2,))
+    lines = bench.top_lines(open_loops=("2i",))
     opened = [line for line in lines if "cm2i_load" in line.split()]
     assert len(opened) == 2                        # the section2 instance and the probe source
-    assert any(line.startswith("xs2 ") and " cm2i cm2i_load " in f" {line} " for line in opened)
+    assert any(line.startswith("xs2 ") and " cm2i cm2i_load cm2q cm2q " in f" {line} " for line in opened)
     assert any(line.startswith("xs1 ") and " cm1i cm1i " in f" {line} " for line in lines)
     assert not any("vss" in line.split() for line in lines)
+
+
+def test_top_lines_opens_the_q_loop_apart_from_the_i_loop():
+    lines = bench.top_lines(open_loops=("1q", "3i"))
+    assert any(line.startswith("xs1 ") and " cm1i cm1i cm1q cm1q_load " in f" {line} " for line in lines)
+    assert any(line.startswith("xs3 ") and " cm3i cm3i_load cm3q cm3q " in f" {line} " for line in lines)
+    assert "vprobe1q cm1q cm1q_load dc 0 ac 0" in lines
+    assert "iprobe3i 0 cm3i dc 0 ac 0" in lines
+
+
+def test_top_lines_refuses_a_loop_that_is_not_there():
+    with pytest.raises(bench.BenchError):
+        bench.top_lines(open_loops=("4q",))
 
 
 def test_top_lines_puts_the_ammeter_between_reference_and_trim():

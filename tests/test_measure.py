@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from measure import (MeasureError, NotSettled, f0_bw, im3_dbc, image_rejection_db,
+from measure import (MeasureError, NotSettled, f0_bw, peak_frequency, im3_dbc, image_rejection_db,
                      integrated_noise, phase_margin, read_table, settle_time,
                      tian_loop_gain, tone_amplitudes, worst)
 
@@ -80,6 +80,37 @@ def test_f0_bw_raises_when_no_edge_in_sweep():
     freq = 1e3 * np.arange(3500, 8001)
     with pytest.raises(MeasureError):
         f0_bw(freq, np.abs(butterworth(freq)))
+
+
+def complex_pole(freq, centre, half_width):
+    return np.abs(1.0 / (1j * (freq - centre) + half_width))
+
+
+def test_peak_frequency_finds_the_centre_between_points():
+    freq = np.arange(2.0e6, 6.5e6, 50e3)
+    mag = complex_pole(freq, 4.1234e6, 1.26e6)
+    assert peak_frequency(freq, mag) == pytest.approx(4.1234e6, abs=1.0)
+    assert f0_bw(freq, mag)[1] == pytest.approx(2 * 1.26e6, rel=2e-3)
+
+
+def test_peak_frequency_follows_the_higher_of_two_poles():
+    freq = np.arange(1.0e6, 9.0e6, 50e3)
+    low, high = complex_pole(freq, 3.0e6, 0.4e6), complex_pole(freq, 6.0e6, 0.4e6)
+    assert peak_frequency(freq, low + 2.0 * high) == pytest.approx(6.0e6, rel=2e-3)
+    assert peak_frequency(freq, 2.0 * low + high) == pytest.approx(3.0e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("freq, mag", [
+    (None, [1.0, 2.0, 1.0]),
+    ([1.0, 2.0, 3.0], "peak"),
+    ([1.0, 2.0, 3.0], [1.0, 2.0]),
+    ([1.0, 2.0, 3.0], [3.0, 2.0, 1.0]),            # falling over the whole sweep
+    ([1.0, 2.0, 3.0], [1.0, 0.0, 1.0]),
+    ([1.0, 2.0, 3.0], [1.0, np.nan, 1.0]),
+])
+def test_peak_frequency_refuses_bad_input(freq, mag):
+    with pytest.raises(MeasureError):
+        peak_frequency(freq, mag)
 
 
 def test_image_rejection_of_butterworth():

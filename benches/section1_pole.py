@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""section1 alone: the centre of its complex pole and the ratio of that centre to the pole's half bandwidth."""
+
+from filter import (SWEEP, TRIM_TEMP, TRIM_VDD, WIDE_SWEEP, BenchError, Filter, condition, input_lines, report, run, supply_lines,
+                    trim_pin_lines)
+from measure import MeasureError, f0_bw, peak_frequency
+
+SOURCE_OHMS = 1000
+NEXT_STAGE_UNITS = 4    # section2's G units driven by node 1, in each path
+
+
+def fixture():
+    lines = supply_lines() + [
+        "",
+        "* REFERENCE AND TRIM",
+        "xbias iref vcm vdd 0 bias",
+        "xtrim iref t0 t1 t2 t3 t4 vbn vbp vdd 0 trim",
+        "",
+        "* SECTION",
+        "xs1 iin_p iin_n qin_p qin_n n2i_p n2i_n n2q_p n2q_n n1i_p n1i_n n1q_p n1q_n",
+        "+ cm1i cm1i cm1q cm1q vbn vbp vcm vdd 0 section1",
+        "",
+        "* NODE 2 INPUTS AT VCM",
+    ]
+    lines += [f"rhold_{net} {net} vcm {SOURCE_OHMS}" for net in ("n2i_p", "n2i_n", "n2q_p", "n2q_n")]
+
+    # The next stage's outputs are held at a copy of vcm and its vcmfb gates at a copy of the
+    # section's own line, so node 1 sees the input gates of those units and nothing of node 2.
+    lines += ["", "* NEXT STAGE", "ehold next_out 0 vcm 0 1"]
+    for path in "iq":
+        lines.append(f"ecm_{path} next_cm{path} 0 cm1{path} 0 1")
+        for copy in range(NEXT_STAGE_UNITS):
+            lines.append(f"xnext_{path}{copy} n1{path}_p n1{path}_n next_out next_out vbn vbp next_cm{path} vdd 0 gm_unit")
+    return lines + [""] + input_lines() + [""] + trim_pin_lines()
+
+
+class Section(Filter):
+    """Trim and figures on the I response at node 1; the centre is the peak of that response."""
+
+    def f0_bw(self, output="n1i"):
+        for sweep in (SWEEP, WIDE_SWEEP):
+            freq, response = self.response(output, sweep)
+            try:
+                return peak_frequency(freq, abs(response)), f0_bw(freq, abs(response))[1]
+            except MeasureError as error:
+                failure = error
+        raise BenchError(f"no pole in the sweep at code {self.code}: {failure}")
+
+
+def main():
+    point = condition()
+    section = Section(point, "bakshift section1 pole", fixture(), top=False)
+    code, untrimmed = section.trim()
+    at_trim = section.f0_bw()
+
+    section.set_condition(point["temp"], point["vdd"])
+    centre, bandwidth = section.f0_bw()
+    print(f"code {code}: untrimmed {untrimmed / 1e6:.4f} MHz, trimmed {at_trim[0] / 1e6:.4f} MHz at "
+          f"{TRIM_TEMP:g} C {TRIM_VDD:g} V, "
+          f"{centre / 1e6:.4f} MHz with {bandwidth / 1e6:.4f} MHz -3 dB width at {point['temp']:g} C {point['vdd']:g} V")
+    report("fc_mhz", centre / 1e6)
+    report("half_bw_mhz", bandwidth / 2e6)
+    report("pole_ratio", centre / (bandwidth / 2))
+    report("fc_untrimmed_mhz", untrimmed / 1e6)
+    report("code", code)
+    section.close()
+
+
+if __name__ == "__main__":
+    run(main)
