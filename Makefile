@@ -35,7 +35,9 @@ review-unit:
 	$(SIGNOFF) sim $(CONFIG) unit --corner ff --out build/unit_ff
 	$(SIGNOFF) sim $(CONFIG) unit --corner ff --at temp=-20 --at vdd=1.62 --out build/unit_ff_cold
 review-drift:
-	$(SIGNOFF) sim $(CONFIG) drift --corner tt
+	$(SIGNOFF) sim $(CONFIG) drift --corner tt --samples 0 -j 3 --out build/review/drift_tt
+	$(SIGNOFF) sim $(CONFIG) drift --corner ss --samples 0 -j 3 --out build/review/drift_ss
+	$(SIGNOFF) sim $(CONFIG) drift --corner ff --samples 0 -j 3 --out build/review/drift_ff
 review-headroom:
 	$(SIGNOFF) sim $(CONFIG) headroom --corner ss --at code=31 --out build/headroom_ss
 	$(SIGNOFF) sim $(CONFIG) headroom --corner ff --at code=0 --out build/headroom_ff
@@ -64,3 +66,20 @@ review-crossings:
 	$(call crossing,xs_cold,-20,1.62)
 	$(call crossing,xf_hot_rc,85,1.62)
 	$(call crossing,xf_hot,85,1.62)
+
+# LAYOUT
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+layout: build/layout/section1.gds
+
+build/layout/section1.gds: layout/section1.tcl cells/section1.spice cells/gm_unit.spice cells/cmfb.spice
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/section1.tcl < /dev/null
+	test -s $@
+
+layout-png: doc/section1_layout.png
+
+doc/section1_layout.png: build/layout/section1.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py build/layout/section1.gds $@

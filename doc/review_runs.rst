@@ -101,12 +101,101 @@ S misses the budget of 0.6 at code 31 at ss (0.47) and at code 0 at ff (0.53). U
 Drift at a held code (R3)
 -------------------------
 
-``make review-drift`` trims a tt part at 27 C and 1.8 V (code 13, 4.0658 MHz) and holds the code.
+``make review-drift`` trims a part at 27 C and 1.8 V at each of tt, ss and ff and holds the code. f0 is then read at every combination of -20, 27 and 85 C and 1.62, 1.8 and 1.98 V, and at 1.8 V from -20 to 85 C in 10 C steps. Every change is given in % of the trimmed f0 at 27 C and 1.8 V. The supply span is the largest minus the smallest change along a row (one temperature), and the temperature span the same along a column (one supply). The figures come from the schematic, on the cells of commit 16071a5, from ``signoff sim signoff/bakshift.toml drift --corner CORNER --samples 0 -j 3 --out build/review/drift_CORNER`` with CORNER set to tt, ss and ff in turn.
+
+.. list-table:: tt, code 13, 4.0703 MHz at 27 C and 1.8 V
+   :header-rows: 1
+
+   * - Temperature
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+     - Supply span
+   * - -20 C
+     - -2.28 %
+     - -0.36 %
+     - +1.35 %
+     - 3.63 %
+   * - 27 C
+     - -1.48 %
+     - 0.00 %
+     - +1.29 %
+     - 2.77 %
+   * - 85 C
+     - -2.14 %
+     - -0.87 %
+     - +0.09 %
+     - 2.23 %
+   * - Temperature span
+     - 0.80 %
+     - 0.87 %
+     - 1.26 %
+     -
+
+.. list-table:: ss, code 30, 4.0883 MHz at 27 C and 1.8 V
+   :header-rows: 1
+
+   * - Temperature
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+     - Supply span
+   * - -20 C
+     - -0.78 %
+     - +1.05 %
+     - +2.66 %
+     - 3.44 %
+   * - 27 C
+     - -1.43 %
+     - 0.00 %
+     - +1.19 %
+     - 2.62 %
+   * - 85 C
+     - -3.83 %
+     - -2.54 %
+     - -1.63 %
+     - 2.20 %
+   * - Temperature span
+     - 3.05 %
+     - 3.59 %
+     - 4.29 %
+     -
+
+.. list-table:: ff, code 3, 4.0569 MHz at 27 C and 1.8 V
+   :header-rows: 1
+
+   * - Temperature
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+     - Supply span
+   * - -20 C
+     - -3.64 %
+     - -1.62 %
+     - +0.17 %
+     - 3.80 %
+   * - 27 C
+     - -1.59 %
+     - 0.00 %
+     - +1.38 %
+     - 2.97 %
+   * - 85 C
+     - -0.78 %
+     - +0.58 %
+     - +1.64 %
+     - 2.42 %
+   * - Temperature span
+     - 2.86 %
+     - 2.21 %
+     - 1.48 %
+     -
+
+The 10 C steps at 1.8 V, from the same runs:
 
 .. list-table::
    :header-rows: 1
 
-   * - Temperature
+   * - Corner
      - -20 C
      - 0 C
      - 20 C
@@ -114,16 +203,36 @@ Drift at a held code (R3)
      - 60 C
      - 80 C
      - 85 C
-   * - f0 change at 1.8 V
+   * - tt
      - -0.36 %
      - -0.10 %
      - 0.00 %
-     - -0.06 %
+     - -0.07 %
      - -0.31 %
-     - -0.73 %
+     - -0.74 %
      - -0.87 %
+   * - ss
+     - +1.05 %
+     - +0.71 %
+     - +0.21 %
+     - -0.45 %
+     - -1.27 %
+     - -2.26 %
+     - -2.54 %
+   * - ff
+     - -1.62 %
+     - -0.82 %
+     - -0.18 %
+     - +0.27 %
+     - +0.54 %
+     - +0.60 %
+     - +0.58 %
 
-At 27 C the supply ends give -1.48 % at 1.62 V and +1.29 % at 1.98 V. The 10 C points not shown lie between their neighbours. The supply, not the temperature, takes most of the 2.0 % drift budget.
+The points not shown lie between their neighbours. These runs replace the earlier tt-only record, whose figures they repeat within 0.01 % except the trimmed f0 (4.0658 MHz on the older cells).
+
+- The supply span is 2.2 to 3.8 % at every corner and temperature. It is largest cold (3.4 to 3.8 % at -20 C) and smallest hot (2.2 to 2.4 % at 85 C).
+- The temperature span depends on the corner. It is 0.8 to 1.3 % at tt, 1.5 to 2.9 % at ff and 3.1 to 4.3 % at ss. f0 falls with temperature at ss (code 30) and rises at ff (code 3).
+- Alone, each part stays within the 2.0 % drift budget except the temperature at ss (-2.54 % at 85 C and 1.8 V). Together they miss it at every corner at 1.62 V, with -2.28 % at tt -20 C, -3.83 % at ss 85 C and -3.64 % at ff -20 C.
 
 Headroom (R8)
 -------------
@@ -160,3 +269,248 @@ Mismatch draw across the switch (R11)
 -------------------------------------
 
 ``make review-redraw`` runs the irr bench at ss with four mismatch samples. Each sample is trimmed and its rejection measured at 27 C and 1.8 V, then at -20 C and 1.62 V, then again at 27 C and 1.8 V. The two figures at 27 C and 1.8 V agreed exactly in every sample (redraw_db = 0), with rejection of 44.8 to 47.8 dB and codes 29 to 31, so the draw is kept through the switch.
+
+Crossings of the ranges
+-----------------------
+
+The sign-off corners move the resistors and capacitors with the transistors. ``make review-crossings`` runs the shortest bench of each block once at three crossings that the specification's ranges also allow. They are [[corner]] entries of ``review/crossings.toml``, which includes ``signoff/bakshift.toml`` and lies outside ``signoff/``, so CI does not run them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Resistors and capacitors
+     - Temperature
+     - Supply
+     - Trim code at 1 pF and 1.5 pF
+     - Untrimmed f0 at 1 pF
+   * - xs_cold
+     - ss
+     - low
+     - -20 C
+     - 1.62 V
+     - 5 and 5
+     - 4.996 MHz
+   * - xf_hot_rc
+     - ff
+     - high
+     - 85 C
+     - 1.62 V
+     - 25 and 26
+     - 3.387 MHz
+   * - xf_hot
+     - ff
+     - typical
+     - 85 C
+     - 1.62 V
+     - 12 and 12
+     - 4.177 MHz
+
+Every figure here comes from the schematic with estimated wire loads, on the cells and benches of commit 16071a5, with ``--samples 0`` and ``-j 3``, one command at a time. Each bench wrote to its own folder ``build/review/crossings_CROSSING_BENCH``. For example, the trim run at xs_cold was made by ``signoff sim review/crossings.toml trim --corner xs_cold --at temp=-20 --at vdd=1.62 --at cload=1p,1.5p --samples 0 -j 3 --out build/review/crossings_xs_cold_trim``. The benches with rows and the headroom bench were given the crossing's temperature and supply with ``--at``, so that each ran at that point alone. The unit bench runs at its corner's own point, and the codes bench always runs at 27 C and 1.8 V. The headroom bench ran at the code that the trim run chose with 1 pF.
+
+Rows at the crossings
+~~~~~~~~~~~~~~~~~~~~~
+
+The limits are those of ``signoff/bakshift.limits.toml`` and ``signoff/bakshift.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - xs_cold
+     - xf_hot_rc
+     - xf_hot
+     - Limit
+     - Result
+   * - f0, f0_load
+     - trimmed f0 at 1 pF
+     - 3.9889 MHz
+     - 3.9580 MHz
+     - 4.0181 MHz
+     - 3.8874 to 4.2966 MHz
+     - met at all three
+   * - f0, f0_load
+     - trimmed f0 at 1.5 pF
+     - 3.9581 MHz
+     - 3.9766 MHz
+     - 3.9906 MHz
+     - 3.8874 to 4.2966 MHz
+     - met at all three
+   * - bw, bw_load
+     - bandwidth at 1 pF
+     - 2.3860 MHz
+     - 2.3416 MHz
+     - 2.3838 MHz
+     - at least 2.2 MHz
+     - met at all three
+   * - bw, bw_load
+     - bandwidth at 1.5 pF
+     - 2.3662 MHz
+     - 2.3506 MHz
+     - 2.3665 MHz
+     - at least 2.2 MHz
+     - met at all three
+   * - cmfb_pm
+     - worst phase margin of the six loops at codes 0 and 31
+     - 73.2 deg
+     - 76.9 deg
+     - 76.2 deg
+     - at least 45 deg
+     - met at all three
+   * - cmfb_gain
+     - lowest low-frequency loop gain, at code 31 node 3
+     - 24.05 dB
+     - 20.31 dB
+     - 17.32 dB
+     - at least 20 dB
+     - missed at xf_hot
+   * - bias_startup
+     - settling after the worse of the 1 us and 100 us ramps
+     - 1.473 us
+     - 1.219 us
+     - 1.105 us
+     - at most 20 us
+     - met at all three
+   * - startup_assist_off
+     - current left in the start-up devices at code 0
+     - 2.5e-7 nA
+     - 0.0022 nA
+     - 0.0021 nA
+     - at most 10 nA
+     - met at all three
+
+The trim rows hold the code chosen at 27 C and 1.8 V. From the codes runs at 1 pF, f0 moves from the landing point to the crossing by -3.13 % at xs_cold (code 5, 4.1177 MHz), -2.95 % at xf_hot_rc (code 25, 4.0782 MHz) and -1.83 % at xf_hot (code 12, 4.0932 MHz). The lowest f0, 3.9580 MHz at xf_hot_rc, is 1.8 % above the limit.
+
+Review benches at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These benches hold no row. The budgets quoted are those of the design review.
+
+.. list-table:: Unit (``build/review/crossings_CROSSING_unit``)
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Tail
+     - u
+     - S
+     - Phase at 5 MHz
+     - IM3
+   * - xs_cold
+     - 0
+     - 2.548 uA
+     - 8.760 uS
+     - 0.620
+     - -0.307 deg
+     - -47.2 dBc
+   * - xs_cold
+     - 31
+     - 9.220 uA
+     - 17.344 uS
+     - 0.448
+     - -0.167 deg
+     - -61.6 dBc
+   * - xf_hot_rc
+     - 0
+     - 2.910 uA
+     - 7.927 uS
+     - 0.580
+     - -0.326 deg
+     - -51.8 dBc
+   * - xf_hot_rc
+     - 31
+     - 10.481 uA
+     - 14.718 uS
+     - 0.394
+     - -0.194 deg
+     - -67.9 dBc
+   * - xf_hot
+     - 0
+     - 3.354 uA
+     - 8.693 uS
+     - 0.562
+     - -0.300 deg
+     - -53.0 dBc
+   * - xf_hot
+     - 31
+     - 12.049 uA
+     - 15.836 uS
+     - 0.387
+     - -0.181 deg
+     - -69.4 dBc
+
+.. list-table:: Trim codes at 27 C and 1.8 V (``build/review/crossings_CROSSING_codes``)
+   :header-rows: 1
+
+   * - Crossing
+     - Monotonic
+     - Largest step
+     - Smallest step
+     - f0 at code 0
+     - f0 at code 31
+     - Nearest code's error
+   * - xs_cold
+     - yes
+     - 4.82 % (code 0 to 1)
+     - 0.95 %
+     - 3.384 MHz
+     - 6.326 MHz
+     - 0.63 %
+   * - xf_hot_rc
+     - yes
+     - 5.21 % (code 0 to 1)
+     - 1.00 %
+     - 2.227 MHz
+     - 4.352 MHz
+     - 0.34 %
+   * - xf_hot
+     - yes
+     - 5.06 % (code 0 to 1)
+     - 0.98 %
+     - 2.778 MHz
+     - 5.333 MHz
+     - 0.03 %
+
+.. list-table:: Headroom at the trimmed code (``build/review/crossings_CROSSING_headroom``)
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Smallest VDS - VDSat
+     - Device
+   * - xs_cold
+     - 5
+     - 90.9 mV
+     - CMFB input pair (xm2), every node
+   * - xf_hot_rc
+     - 25
+     - 130.0 mV
+     - unit tails (xm3)
+   * - xf_hot
+     - 12
+     - 138.2 mV
+     - reference PMOS mirror (xbias.xpr0, xpr1)
+
+- The trim range holds at the crossings. Code 31 at xf_hot_rc, the crossing with the lowest f0, gives 4.352 MHz (target at least 4.03 MHz), and code 0 at xs_cold, the highest, gives 3.384 MHz (target at most 4.15 MHz). The largest step misses the 3.2 % budget at code 0 to 1, as at the sign-off corners. The xs_cold part lands at code 5, where the steps to its neighbours are 3.32 % and 3.06 %.
+- Headroom is at least 90.9 mV at the trimmed code at every crossing, above the 50 mV target.
+- S misses 0.6 at code 31 at all three crossings (0.39 to 0.45) and at code 0 at xf_hot_rc (0.58) and xf_hot (0.56), the shortfall accepted in the design notes. At code 31 at xf_hot (0.387) and xf_hot_rc (0.394) it lies below the 0.43 to 0.66 that the design notes give.
+- At code 0 the excess phase is 0.307 deg at xs_cold and 0.326 deg at xf_hot_rc, over the 0.3 deg budget, and 0.300 deg at xf_hot. Unit IM3 at code 0 at xs_cold is -47.2 dBc, 0.8 dB over the -48 dBc budget. The bench reads only codes 0 and 31, so the figures at the trimmed codes (5, 25 and 12) were not measured.
+
+Common-mode loop gain at xf_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row cmfb_gain is missed at xf_hot, with 17.32 dB at code 31 against at least 20 dB. The loops of nodes 1 and 3 are lowest, with a gain of 7.5 and 7.3 at 1 kHz, and node 2 gives 10.1. At code 0 the lowest loop gain is 27.2 dB. The cells were not changed.
+
+- The gain at code 31 and 85 C 1.62 V falls as the poly resistors go from high (xf_hot_rc, 20.31 dB) to typical (xf_hot, 17.32 dB) to low (the sign-off ff corner, 11.8 dB in the full run, listed in ``signoff/pending``). The reference resistor is high-resistance poly, so a low sheet resistance raises every unit's current at a given code. The unit tail at code 31 is 10.48 uA at xf_hot_rc and 12.05 uA at xf_hot.
+- Between codes 0 and 31 at xf_hot, the gain of node 3 at 1 kHz falls from 22.9 to 7.3 while the tail rises from 3.35 to 12.05 uA, so the loop gain falls about as fast as the current rises.
+- A headroom run at code 31 at xf_hot (``signoff sim review/crossings.toml headroom --corner xf_hot --at temp=85 --at vdd=1.62 --at code=31 --samples 0 -j 3 --out build/review/crossings_xf_hot_headroom_code31``) gives 83.5 mV on the unit tails and 105.9 mV on the unit loads (xm4, xm5). No device has left saturation, so we read the loss as the node's output conductance rising with the current near the edge of saturation at hot and low supply, the same cause as the pending cmfb_gain entry.
+- The xf_hot part trims to code 12 and does not use code 31. The loop gain at code 12 was not measured, because the bench reads codes 0 and 31 only. At xf_hot_rc, where the part trims to code 25 or 26, the gain at code 31 is only 0.31 dB above the limit.
+
+Not run at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Mismatch samples, so the rows f0_mismatch, bw_mismatch, trim_reach, irr and irr_stretch were not run.
+- The 0.5 pF end of the rows f0_load and bw_load.
+- The whole-filter benches irr, noise, im3 and function.
