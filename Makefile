@@ -7,8 +7,8 @@ PYTHON := python3
 .PHONY: typical test check sections review review-codes review-unit review-drift review-headroom review-cpu review-redraw
 
 # TRIMMED FILTER AT TYPICAL
-typical: sections
-	@$(SIGNOFF) sim $(CONFIG) trim --corner tt --at temp=27 --at vdd=1.8 --at cload=1p | grep -E '^trim '
+typical: sections layout
+	@$(SIGNOFF) sim $(CONFIG) trim --corner tt --at temp=27 --at vdd=1.8 --at cload=1p --samples 0 | grep -E '^trim '
 	@$(SIGNOFF) sim $(CONFIG) irr --corner tt --samples 0 | grep -E '^irr '
 	@$(SIGNOFF) sim $(CONFIG) function --corner tt | grep -E '^function '
 
@@ -20,7 +20,7 @@ sections:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: sections test
+check: sections layout test
 	@mkdir -p build; status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		$(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
 	done; exit $$status

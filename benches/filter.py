@@ -68,11 +68,12 @@ def spice_value(text):
     return float(text)
 
 
-def deck(point, title, fixture, top=True):
+def deck(point, title, fixture, top=True, cells=None):
+    """The bench deck; cells replaces the schematic sections and the top where a bench brings its own."""
     lines = [f"* {title}", f".include {point['header']}", f".include {point['netlist']}"]
-    lines += [f".include {path}" for path in SECTIONS]
-    if top:
-        lines.append(f".include {TOP}")
+    if cells is None:
+        cells = SECTIONS + ([TOP] if top else [])
+    lines += [f".include {path}" for path in cells]
     return "\n".join(lines + fixture + [".end"])
 
 
@@ -165,12 +166,12 @@ def top_lines(open_loops=(), iref_meter=False):
 class Filter:
     """One loaded filter: the code, the supply, the temperature and AC figures, in one mismatch draw."""
 
-    def __init__(self, point, title, fixture, top=True, solver=None):
+    def __init__(self, point, title, fixture, top=True, solver=None, cells=None):
         self.point = point
         self.sim = Ngspice(log_path=Path(point["dir"]) / "ngspice.log")
         self.sim.command("set ngbehavior=hsa")
         self.sim.command("set num_threads=1")
-        self.sim.load(deck(point, title, fixture, top))
+        self.sim.load(deck(point, title, fixture, top, cells))
         if solver:
             self.sim.command(f"option {solver}")
         self.code = None

@@ -1,12 +1,23 @@
 #!/usr/bin/env python3
 """section1 alone: the centre of its complex pole and the ratio of that centre to the pole's half bandwidth."""
 
-from filter import (SWEEP, TRIM_TEMP, TRIM_VDD, WIDE_SWEEP, BenchError, Filter, condition, input_lines, report, run, supply_lines,
-                    trim_pin_lines)
+import re
+from pathlib import Path
+
+from filter import (CELLS, SOURCE_OHMS, SWEEP, TRIM_TEMP, TRIM_VDD, WIDE_SWEEP, BenchError, Filter, condition,
+                    input_lines, report, run, supply_lines, trim_pin_lines)
 from measure import MeasureError, f0_bw, peak_frequency
 
-SOURCE_OHMS = 1000
 NEXT_STAGE_UNITS = 4    # section2's G units driven by node 1, in each path
+
+
+def bench_cells(netlist):
+    """The reference, the trim and the next stage's unit around section1; the unit only where the netlist
+    lacks it, because the extracted section1 is flat and its schematic brings the unit along."""
+    cells = [CELLS / "bias.spice", CELLS / "trim.spice"]
+    if not re.search(r"^\s*\.subckt\s+gm_unit\s", Path(netlist).read_text(), re.I | re.M):
+        cells.append(CELLS / "gm_unit.spice")
+    return cells
 
 
 def fixture():
@@ -49,18 +60,22 @@ class Section(Filter):
 
 def main():
     point = condition()
-    section = Section(point, "bakshift section1 pole", fixture(), top=False)
+    section = Section(point, "bakshift section1 pole", fixture(), cells=bench_cells(point["netlist"]))
     code, untrimmed = section.trim()
     at_trim = section.f0_bw()
 
     section.set_condition(point["temp"], point["vdd"])
     centre, bandwidth = section.f0_bw()
-    print(f"code {code}: untrimmed {untrimmed / 1e6:.4f} MHz, trimmed {at_trim[0] / 1e6:.4f} MHz at "
-          f"{TRIM_TEMP:g} C {TRIM_VDD:g} V, "
-          f"{centre / 1e6:.4f} MHz with {bandwidth / 1e6:.4f} MHz -3 dB width at {point['temp']:g} C {point['vdd']:g} V")
+    print(f"code {code}: untrimmed {untrimmed / 1e6:.4f} MHz, trimmed {at_trim[0] / 1e6:.4f} MHz with "
+          f"{at_trim[1] / 1e6:.4f} MHz -3 dB width at {TRIM_TEMP:g} C {TRIM_VDD:g} V, "
+          f"{centre / 1e6:.4f} MHz with {bandwidth / 1e6:.4f} MHz at {point['temp']:g} C {point['vdd']:g} V")
     report("fc_mhz", centre / 1e6)
     report("half_bw_mhz", bandwidth / 2e6)
-    report("pole_ratio", centre / (bandwidth / 2))
+
+    # The ratio is taken where the part was trimmed, because the node's losses grow hot at low supply
+    # and would move it as far as one cross-coupling unit does.
+    report("pole_ratio", at_trim[0] / (at_trim[1] / 2))
+    report("pole_ratio_held", centre / (bandwidth / 2))
     report("fc_untrimmed_mhz", untrimmed / 1e6)
     report("code", code)
     section.close()

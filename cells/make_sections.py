@@ -11,8 +11,8 @@ UNIT_WIRE_FF = 1            # estimated drain wiring of one unit, on each output
 CMFB_LINE_FF = 100          # estimated routing load of a vcmfb line across the section
 
 # Section1 is drawn, so its extracted netlist carries the real wiring and LVS refuses ideal capacitors.
-# Its drawn wiring adds about 0.5 pF to node 1, so it has two floating and two grounded squares fewer
-# than node 3, and its schematic alone sits about 8 % high in f0.
+# Its drawn wiring adds about 0.5 pF to node 1, so it has one square of each kind fewer than its
+# 24 floating and 12 grounded before the layout, and its schematic alone sits about 8 % high in f0.
 DRAWN = {1}
 
 # NODES

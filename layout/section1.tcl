@@ -327,7 +327,8 @@ set cap_rows 10
 set cap_height 121.0
 set cap_plates {{} {p vss} {p n} {n p} {n vss} {n vss} {n p} {p n} {p vss} {}}
 # One square of each kind is a shorted spare, which takes back the 0.5 pF that the wiring adds to node 1.
-# The four spares sit around the array centre: p-vss, n-vss, p-n and n-p, by row and column.
+# A single spare must move its kind's centroid; these keep the p and n halves within 0.4 of a pitch.
+# Spares by row and column: p-vss, n-vss, p-n and n-p.
 set cap_spares {{8 4} {4 3} {2 3} {6 4}}
 set cap_buses {vss 0.4 p 1.2 n 2.0}
 set cap_collectors {p -1.4 n -4.8}

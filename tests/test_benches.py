@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import filter as bench  # noqa: E402
 import headroom  # noqa: E402
+import section1_pole  # noqa: E402
 
 F_IF = bench.F_IF
 
@@ -147,3 +148,29 @@ def test_top_lines_puts_the_ammeter_between_reference_and_trim():
     assert "xbias iref_bias vcm vdd 0 bias" in lines
     assert "vsense iref_bias iref dc 0" in lines
     assert any(line.startswith("xtrim iref ") for line in lines)
+
+
+# SECTION1 BENCH
+
+def test_section1_bench_adds_the_unit_only_to_a_flat_netlist(tmp_path):
+    flat, schematic = tmp_path / "flat.spice", tmp_path / "schematic.spice"
+    flat.write_text(".subckt section1 a b\nX0 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    schematic.write_text(".subckt section1 a b\nx1 a b gm_unit\n.ends\n.SUBCKT gm_unit inp inn\n.ends\n")
+    names = [path.name for path in section1_pole.bench_cells(flat)]
+    assert names == ["bias.spice", "trim.spice", "gm_unit.spice"]
+    assert [path.name for path in section1_pole.bench_cells(schematic)] == ["bias.spice", "trim.spice"]
+
+
+def test_section1_bench_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(OSError):
+        section1_pole.bench_cells(tmp_path / "none.spice")
+
+
+def test_section1_fixture_loads_node1_with_the_next_stage_of_each_path():
+    lines = section1_pole.fixture()
+    loads = [line for line in lines if line.startswith("xnext_")]
+    assert len(loads) == 8
+    assert sum(line.split()[1:3] == ["n1i_p", "n1i_n"] for line in loads) == 4
+    assert sum(line.split()[1:3] == ["n1q_p", "n1q_n"] for line in loads) == 4
+    assert all(line.split()[-1] == "gm_unit" for line in loads)
+    assert {"rhold_n2i_p n2i_p vcm 1000", "rhold_n2q_n n2q_n vcm 1000"} <= set(lines)
