@@ -307,7 +307,7 @@ The sign-off corners move the resistors and capacitors with the transistors. ``m
      - 12 and 12
      - 4.177 MHz
 
-Every figure here comes from the schematic with estimated wire loads, on the cells and benches of commit 16071a5, with ``--samples 0`` and ``-j 3``, one command at a time. Each bench wrote to its own folder ``build/review/crossings_CROSSING_BENCH``. For example, the trim run at xs_cold was made by ``signoff sim review/crossings.toml trim --corner xs_cold --at temp=-20 --at vdd=1.62 --at cload=1p,1.5p --samples 0 -j 3 --out build/review/crossings_xs_cold_trim``. The benches with rows and the headroom bench were given the crossing's temperature and supply with ``--at``, so that each ran at that point alone. The unit bench runs at its corner's own point, and the codes bench always runs at 27 C and 1.8 V. The headroom bench ran at the code that the trim run chose with 1 pF.
+Every figure here comes from the schematic, on the cells and benches of commit 16071a5, where section1 had already lost its estimated wire loads and still had 24 floating and 12 grounded squares a path, with ``--samples 0`` and ``-j 3``, one command at a time. Each bench wrote to its own folder ``build/review/crossings_CROSSING_BENCH``. For example, the trim run at xs_cold was made by ``signoff sim review/crossings.toml trim --corner xs_cold --at temp=-20 --at vdd=1.62 --at cload=1p,1.5p --samples 0 -j 3 --out build/review/crossings_xs_cold_trim``. The benches with rows and the headroom bench were given the crossing's temperature and supply with ``--at``, so that each ran at that point alone. The unit bench runs at its corner's own point, and the codes bench always runs at 27 C and 1.8 V. The headroom bench ran at the code that the trim run chose with 1 pF.
 
 Rows at the crossings
 ~~~~~~~~~~~~~~~~~~~~~
@@ -514,3 +514,79 @@ Not run at the crossings
 - Mismatch samples, so the rows f0_mismatch, bw_mismatch, trim_reach, irr and irr_stretch were not run.
 - The 0.5 pF end of the rows f0_load and bw_load.
 - The whole-filter benches irr, noise, im3 and function.
+
+Section1 pole and its ratio (E1)
+--------------------------------
+
+``signoff sim signoff/section1.toml section1_pole --corner CORNER`` trims section1 alone to the pole nearest 4.092 MHz at 27 C and 1.8 V and holds the code at the corner's supply and temperature. The ratio is the pole's centre over its half bandwidth at the trim point. The schematic figures come from the same command with ``--schematic``, on the cells of commit 2c31afa (22 floating and 11 grounded squares a path), and the extracted ones from the drawn section1 of that commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Netlist
+     - Untrimmed pole
+     - Code
+     - Pole, held
+     - Ratio at the trim point
+   * - tt
+     - schematic
+     - 4.4508 MHz
+     - 9
+     - 4.0760 MHz
+     - 3.0063
+   * - ss
+     - schematic
+     - 3.5099 MHz
+     - 22
+     - 3.9980 MHz
+     - 2.9960
+   * - ff
+     - schematic
+     - 5.7839 MHz
+     - 1
+     - 4.1912 MHz
+     - 3.0062
+   * - tt
+     - extracted
+     - 4.1023 MHz
+     - 13
+     - 4.1023 MHz
+     - 3.0008
+   * - ss
+     - extracted
+     - 3.2654 MHz
+     - 29
+     - 4.0728 MHz
+     - 2.9848
+   * - ff
+     - extracted
+     - 5.2721 MHz
+     - 3
+     - 4.1185 MHz
+     - 3.0043
+
+The schematic of section1 has no wiring, so its untrimmed pole sits about 8 % above the extracted one (see the design failures). The own row pole_ratio holds 2.947 to 3.055, the band within 2 % of all three schematic figures.
+
+To show that the ratio catches a miscounted cross-coupling, the bench was run by hand (``benches/section1_pole.py`` with the ``SIGNOFF_*`` variables set) on the schematic netlists that ``--schematic`` wrote, once with ``xix_12`` deleted (12 units into the I node) and once with a fourteenth unit added to both paths. The trim still lands every case in the pole window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss
+     - ff
+     - Row pole_ratio
+   * - 12 cross units in the I path
+     - 2.8948
+     - 2.8817
+     - 2.8954
+     - missed at every corner
+   * - 14 cross units in both paths
+     - 3.2375
+     - 3.2292
+     - 3.2341
+     - missed at every corner
+
+Held at 85 C and 1.62 V, the ratio of the extracted section falls to 2.880 at tt (``signoff sim signoff/section1.toml section1_pole --corner tt --at temp=85 --at vdd=1.62``), because the unit's output conductance rises there. A ratio taken at the held point would not tell that from a one-unit slip, so the row takes it at the trim point. The bench still prints the held ratio as pole_ratio_held.
