@@ -61,4 +61,4 @@ BSIM4 writes its parameter-check report into ngspice's working folder, which was
 Node 1 detuned by the drawn wiring
 ----------------------------------
 
-The first extraction of the drawn section1, with the schematic's 24 floating and 12 grounded squares a path, put the untrimmed pole of section1 at 3.792 MHz against 4.091 MHz for the schematic with its old wire estimate (``section1_pole`` at tt, code 13). Each node 1 net carries about 805 fF of wiring in the layout: 342 fF to vss, mostly from the shields beside the node buses, 197 fF to its partner, 96 fF to vdd and 51 fF to the vcmfb line. That is about 0.5 pF of differential capacitance, where the estimate had 34 fF. The trim moves every unit alike, so it cannot pull node 1 back against nodes 2 and 3. We took one square of each kind out of both C1 arrays (22 floating and 11 grounded squares a path) and left them in place as shorted spares, so the array keeps its common centroid and its neighbours. The extracted pole then sits at 4.102 MHz at code 13, 0.3 % above the old schematic. The schematic of section1 alone has no wiring since LVS refuses ideal capacitors, so it now sits about 8 % high, and its figures are not those of the product.
+The first extraction of the drawn section1, with the schematic's 24 floating and 12 grounded squares a path, put the untrimmed pole of section1 at 3.792 MHz, against 4.069 MHz for the schematic with its old wire estimate of 68 fF a side and 4.091 MHz for the schematic with none (``section1_pole`` at tt, code 13). Each node 1 net carries about 805 fF of wiring in the layout: 342 fF to vss, mostly from the shields beside the node buses, 197 fF to its partner, 96 fF to vdd and 51 fF to the vcmfb line. That is about 0.5 pF of differential capacitance, where the estimate had 34 fF. The trim moves every unit alike, so it cannot pull node 1 back against nodes 2 and 3. We took one square of each kind out of both C1 arrays (22 floating and 11 grounded squares a path) and left them in place as shorted spares, so every square keeps its neighbours. A single spare moves its kind's centroid, by at most 0.4 of a pitch here. The extracted pole then sits at 4.102 MHz at code 13, 0.8 % above the schematic with the old estimate. The wiring does not follow the MIM corner, so the offset is +1.7 % with high and -0.2 % with low capacitors. The schematic of section1 alone has no wiring since LVS refuses ideal capacitors, so it now sits about 8 % high, and its figures are not those of the product.

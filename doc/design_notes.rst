@@ -37,6 +37,20 @@ A second review of these changes worked the trim through mismatch and combined d
 
 These are listed in the pending file with their figures. The fixes named for them are a lower supply sensitivity of the reference and trim chain, larger devices in that chain, and a trim range that reaches further at the top.
 
+Drawn section1
+--------------
+
+Section1 is drawn by ``layout/section1.tcl`` from the kit's Magic device generators and built by ``make layout`` into ``build/layout/section1.gds``. It measures 403 by 238 um.
+
+- The unit rows run across the top. The cross-coupling units of both paths alternate in one row of 26 with dummy units at the ends. The input units alternate in the middle of the second row, with the g1 and g2 units split evenly to both sides and dummies at the ends. An even alternation makes the mirror image of every I unit its Q twin.
+- The I parts lie on the left and the Q parts are mirrored on the right. Each path's C1 array is 6 by 8 squares in a ring of shorted dummies, rows ordered p-vss, p-n, n-p, n-vss, n-vss, n-p, p-n, p-vss, and the Q array is the mirror of the I array. The floating capacitor is two anti-parallel halves.
+- The two CMFB amplifiers are one cell placed mirrored. Each 560 um sense resistor is 16 segments of 35 um in series.
+- Node 1 buses run the full row length between vss shields, so I and Q see the same neighbours. The extracted node 1 nets carry 798 to 800 fF each, within 1 fF of each other.
+
+The drawn wiring adds about 0.5 pF to node 1, so section1 has 22 floating and 11 grounded squares a path, four fewer than before the layout (see the design failures). ``signoff run signoff/section1.toml`` checks DRC, LVS and extraction, and the rows pole and pole_ratio on section1 alone. The filter's rows take the extracted section1, and ``doc/layout_results.rst`` compares them with the schematic.
+
+With the extracted section1 the row f0 itself misses, by 0.02 % at ff -20 C 1.62 V (3.8866 MHz). It is the drift of the attempts below on a fast part that lands 1.4 % low at code 3. No new attempt was made on it in this work.
+
 Benches
 -------
 

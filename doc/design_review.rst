@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings against the plan and the cases of its second reading, with the fix taken in the design and the test or run that covers each. Figures are from the schematic with estimated wire loads. The runs are described in ``doc/review_runs.rst``, and the rows are those of ``signoff/bakshift.toml``.
+The findings against the plan and the cases of its second reading, with the fix taken in the design and the test or run that covers each. Figures in the first three tables are from the schematic with estimated wire loads, and those of the last two name their netlist. The runs are described in ``doc/review_runs.rst``, and the rows are those of ``signoff/bakshift.toml``.
 
 Findings against the plan
 -------------------------
@@ -100,8 +100,8 @@ Cases from the second reading
      - No whole-filter bench uses the extracted section1, so layout coupling in the input cross-coupling can take image rejection below 30 dB with every check passing.
      - major
      - Once section1 is drawn, the trim, irr, noise, im3 and function benches run the whole filter with its extracted netlist and the binding rows are held to them.
-     - pending item extracted_filter
-     - Not built yet.
+     - every row of ``signoff/bakshift.toml``, which lists section1 with its layout
+     - Built. With the extracted section1, irr is 44.0 dB worst of 48 samples and function_tt 47.7 dB (``doc/layout_results.rst``).
    * - C2
      - A fast part is trimmed near code 0 and its IM3 is worst cold, but the im3 row runs ff only at 85 C.
      - major
@@ -162,3 +162,109 @@ The design departs from the plan in the CMFB tail (copied from vbn), the referen
      - Done.
 
 The reviewer found the CMFB current bookkeeping, the common-mode margin at the hot and cold corners, the cold-end headroom, the trim step against the 2.5 % landing tolerance, the effect of the output load on image rejection and the mismatch draw across the condition switch sound. It did not check the power-up transients with the heavier vbn line, noise, IM3 and image rejection over samples at ss and ff, or layout.
+
+Review of the first circuit and of the plan for the drawn core
+--------------------------------------------------------------
+
+The first transistor-level filter was read as a design review (D1 to D5), and the plan for the drawn section1 and the model was read by a reviewer with no part in it (E1 to E5). E2 to E4 concern the model, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - D1
+     - A part held at its code moves about 3 % in f0 between 1.62 and 1.98 V, and with its landing error some samples fall under 3.8874 MHz.
+     - major
+     - The drift bench reads f0 at every combination of -20, 27 and 85 C and 1.62, 1.8 and 1.98 V at each corner's own code, so the supply and temperature parts are separated. The redesign of the reference and trim chain waits until the whole specification is built.
+     - ``make review-drift``
+     - Supply span 2.2 to 3.8 % at every corner, largest cold. Temperature span 0.8 to 1.3 % at tt, 1.5 to 2.9 % at ff and 3.1 to 4.3 % at ss. f0, f0_mismatch listed as pending.
+   * - D2
+     - The unit's and section1's estimated wire loads would be counted twice once section1 is extracted, and LVS refuses ideal capacitors.
+     - major
+     - The unit's drain wiring (1 fF a side) moved into the node estimates of section2 and section3. section1 lost its estimates. The unit's 0.5 fF on its tail, a common-mode node, was dropped. The link from section1 to section2 has 20 fF a side in the top cell.
+     - section1 lvs; ``doc/layout_results.rst``
+     - LVS matches. The drawn wiring was 0.5 pF, far above the estimate, and was taken back in the C1 arrays (see the design failures).
+   * - D3
+     - cmfb_loop opens only the I path's loops, while the drawn section's Q loop has its own parasitics.
+     - minor
+     - The bench opens all six loops at codes 0 and 31.
+     - row cmfb_pm; bench tests of the loop opening
+     - Worst 67.4 degrees (node 1, ff -20 C 1.98 V code 0) with the extracted section1, equal in the I and Q loops.
+   * - D4
+     - The about text of cmfb_gain says at least 10 dB, its limit is 20 dB.
+     - minor
+     - The text says 20 dB. The limit stays.
+     - reading ``signoff/bakshift.toml``
+     - Done.
+   * - D5
+     - The irr bench writes 27 and 1.8 where the trim constants exist.
+     - minor
+     - It uses TRIM_TEMP and TRIM_VDD, as does the section1 bench.
+     - the irr bench in every sign-off run
+     - Done.
+   * - E1
+     - The row pole trims section1 on its own pole, so a section with 14 cross units a path passes it.
+     - major
+     - The section1 bench prints the ratio of the pole's centre to its half bandwidth at the trim point, and own row pole_ratio holds it within 2 % of the schematic's figure at every corner (2.947 to 3.055).
+     - row pole_ratio; hand runs in ``doc/review_runs.rst``
+     - 14 units in both paths give 3.23 and 12 in one path 2.88 to 2.90 at every corner, both outside. The extracted section gives 2.985 to 3.004.
+   * - E5
+     - The extracted section1 renumbers its devices, so sample k of the extracted filter is a different draw from sample k of the schematic.
+     - minor
+     - The layout's effect is read from rows without mismatch, and the sampled rows are labelled as different draws.
+     - ``doc/layout_results.rst``
+     - Rejection without mismatch 47.43 dB on the schematic and 47.73 dB extracted at tt.
+
+Crossings and the drawn section1
+--------------------------------
+
+The crossings of the specification's ranges were run as a review (``make review-crossings``, recorded in ``doc/review_runs.rst``). A reviewer with no part in the layout then read the drawn section1, its bench and rows, with its own ngspice runs on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - X1
+     - Fast transistors with typical passives at 85 C and 1.62 V give a common-mode loop gain of 17.3 dB at code 31, under the 20 dB of cmfb_gain.
+     - major
+     - Not fixed. It is the cause already listed for cmfb_gain at ff (11.8 dB), the unit loads near the edge of saturation, at a code such a part does not use (it trims to 12). The redesign waits with D1.
+     - ``make review-crossings``
+     - Listed in the pending file under cmfb_gain.
+   * - L1
+     - The count change of the C1 arrays was judged against a schematic with no wire estimate. Against the old estimate the extracted node 1 is 0.8 % high at tt, +1.7 % at high and -0.2 % at low capacitors, since the wiring does not follow the MIM corner.
+     - minor
+     - Notes corrected. 22 floating and 11 grounded squares is still the nearest whole choice (one grounded square more gives -0.8 %). A node 1 error of 2 % moves the filter's f0 by 0.3 %.
+     - row f0 at every corner; ``doc/layout_results.rst``
+     - f0 at ff -20 C 1.62 V misses by 0.02 % with the extracted section1, listed with both figures.
+   * - L2
+     - The spares in the C1 arrays move each kind's centroid, which the layout's comment denied. The p and n halves sit 4.4 um apart on a 12 um pitch.
+     - minor
+     - Comment corrected. One spare of each kind must move its centroid in this row order. The effect is p against n, so common to differential conversion only.
+     - section1 lvs and pex
+     - Image leakage of section1 alone from its layout is about -82 dB.
+   * - L3
+     - The ratio held at 85 C and 1.62 V falls to 2.88 on a correct section, the same as a section with one unit missing.
+     - minor
+     - The row takes the ratio at the trim point, 27 C and 1.8 V, and the bench prints the held ratio apart.
+     - row pole_ratio
+     - Correct section 2.985 to 3.004 at the trim point, one-unit slips 2.88 to 2.90 and 3.23.
+   * - L4
+     - The top cell joins section1 to section2 with no wire load, once section1's own estimates were dropped.
+     - minor
+     - 20 fF a side on node 1 in the top cell, as the other nodes' routing estimate.
+     - every filter row
+     - In the extracted run.
+
+The reviewer found sound: the I and Q node 1 nets within 1 fF of each other, the vcmfb lines within 0.02 fF, the shorted dummies dropped by LVS, the planted fault caught by LVS for the wiring it changes, and the section1 bench's +f phasors, load, held node 2 and trim. It did not check whole-filter runs, antenna rules, wire resistance or mismatch samples.

@@ -58,9 +58,15 @@ The outputs are the last ladder node itself, so their load is part of C3. The tr
 
 At 27 C and 1.8 V the code starts at 13, the nominal code. f0 is measured from an AC sweep of the I output with a +f input, as the midpoint of the -3 dB edges, and the code nearest 4.092 MHz is kept. The benches find it by bisection, which gives the same code because f0 rises monotonically with the code. The code is then held across supply and temperature. The f0 at code 13 is the untrimmed f0.
 
+## Section1 layout
+
+The first I/Q section is drawn by `layout/section1.tcl` from the kit's Magic device generators, 403 by 238 um. The cross-coupling units of both paths alternate in one row with dummies at the ends, the input units alternate the same way, and each path's C1 array is common-centroid in a ring of dummies, with the Q half mirrored from the I half. `signoff/section1.toml` checks its DRC, LVS and extraction and judges it alone on its pole (row pole) and on the ratio of the pole's centre to its half bandwidth (row pole_ratio). Every row of `signoff/bakshift.toml` simulates the extracted section1, and `doc/layout_results.rst` sets those figures beside the schematic's. `make layout-png` draws `doc/section1_layout.png`.
+
+![section1](doc/section1_layout.png)
+
 ## Set-up and use
 
-The project needs ngspice 45 with libngspice, Python 3 with NumPy and pytest, GNU make and the sign-off command `signoff`, which is installed on the design machines. Two commands do all the set-up on a fresh machine:
+The project needs ngspice 45 with libngspice, Magic, Netgen and KLayout with the SKY130 kit in `PDK_ROOT`, Python 3 with NumPy and pytest, GNU make and the sign-off command `signoff`, which is installed on the design machines. Two commands do all the set-up on a fresh machine:
 
 ```
 make          # the trimmed filter at typical: f0, bandwidth, image rejection and power
@@ -75,6 +81,8 @@ make check    # the measurement tests, then signoff run on every configuration i
 |---|---|
 | cells | one SPICE subcircuit a block; `make_sections.py` writes the three sections from their counts |
 | benches | the Python command benches and their shared measurement code |
-| signoff | the sign-off configuration, the locked limits copy and the pending list |
+| layout | the Magic Tcl script of section1 and the script that renders its picture |
+| signoff | the sign-off configurations, the locked limits copies and the pending list |
+| review | the crossing corners of the review runs, which CI does not run |
 | tests | tests of the measurement code, its cases and the planted faults |
-| doc | design notes, the review table, review runs and design failures |
+| doc | design notes, the review table, review runs, design failures and the schematic against extracted table |
