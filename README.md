@@ -16,31 +16,38 @@ Bakshift is a third-order Butterworth complex (polyphase) Gm-C bandpass filter f
 
 ## Results
 
-The table is copied from `spec/table.md` of a whole `signoff run signoff/bakshift.toml` on a clean clone of commit 71305e0, which took 21 minutes on 8 cores (an earlier run on commit 55427b0 gave the same table). Every figure comes from the schematic with estimated wire loads; no layout is extracted yet. The run ended in SIGNOFF OPEN: the rows f0_mismatch, f0_load and cmfb_gain miss and are listed in `signoff/pending` with their reasons, and the model row waits for the model.
+The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a clean clone of commit 57bd832, with an empty HOME, which took 24 minutes on 8 cores. Every row of the whole filter simulates section1 drawn and extracted (capacitance only), with the other blocks as schematics with estimated wire loads. The status words are shortened from the command's, which adds "on the schematic" in this configuration because those other blocks are schematics. `signoff run signoff/bakshift.toml` ended in SIGNOFF OPEN: the rows f0, f0_mismatch and cmfb_gain miss and are listed in `signoff/pending` with their reasons, and the model row waits for the model. `signoff run signoff/section1.toml` ended in SIGNOFF PASS, with its layout fault caught. The schematic figures beside these are in `doc/layout_results.rst`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Centre frequency after trim, held across supply and temperature | at least 3.8874, at most 4.2966 | 3.9045 | MHz | ff temp=-20 vdd=1.62 | 3.9045 | 4.1928 | met on the schematic |
-| -3 dB bandwidth after trim | at least 2.2 | 2.3004 | MHz | ss temp=85 vdd=1.62 | 2.3004 | 2.518 | met on the schematic |
-| Centre frequency before trim, at the nominal code, 27 C and 1.8 V; its spread over corners is reported | no limit | 4.0656 | MHz | tt temp=-20 vdd=1.62 | 3.2113 | 5.2729 | measured on the schematic (stretch) |
-| Image rejection, response at +4.092 MHz against -4.092 MHz, after trim, worst of the mismatch run | at least 30 | 44.119 | dB | ss sample 11 | 44.119 | 47.829 | met on the schematic |
-| Image rejection, stretch goal | at least 35 | 44.119 | dB | ss sample 11 | 44.119 | 47.829 | met on the schematic (stretch) |
-| Integrated differential output noise, 2.9 to 5.3 MHz, from .noise | at most 200 | 102.15 | uVrms | ff temp=85 | 82.547 | 102.15 | met on the schematic |
-| Two-tone IM3, quadrature tones at 3.7 and 4.3 MHz of 50 mVpp differential each, low supply | at most -35 | -50.935 | dBc | ff vdd=1.62 | -51.598 | -50.935 | met on the schematic |
-| Power at typical, 1.8 V, 27 C, after trim, from a transient | at most 3 | 1.9601 | mW | tt | 1.9601 | 1.9601 | met on the schematic |
-| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at typical | at least 30 | 47.866 | dB | tt | 47.866 | 47.866 | met on the schematic |
-| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at every corner | at least 30 | 47.678 | dB | ff | 47.678 | 47.876 | met on the schematic |
-| Phase margin of each common-mode feedback loop, with its node's real load | at least 45 | 70.689 | deg | ff temp=-20 vdd=1.98 | 70.689 | 76.968 | met on the schematic |
-| Constant-gm bias start-up: time from the supply ramp's end until its current settles within 2 % | at most 20 | 2.1576 | us | ss temp=-20 vdd=1.62 | 0.67061 | 2.1576 | met on the schematic |
+| Centre frequency after trim, held across supply and temperature | at least 3.8874, at most 4.2966 | 3.8866 | MHz | ff temp=-20 vdd=1.62 | 3.8866 | 4.1899 | missed, pending |
+| -3 dB bandwidth after trim | at least 2.2 | 2.2992 | MHz | ss temp=85 vdd=1.62 | 2.2992 | 2.5175 | met |
+| Centre frequency before trim, at the nominal code, 27 C and 1.8 V; its spread over corners is reported | no limit | 4.0555 | MHz | tt temp=-20 vdd=1.62 | 3.2091 | 5.2483 | measured (reported) |
+| Image rejection, response at +4.092 MHz against -4.092 MHz, after trim, worst of the mismatch run | at least 30 | 44.033 | dB | ss sample 1 | 44.033 | 47.363 | met |
+| Image rejection, stretch goal | at least 35 | 44.033 | dB | ss sample 1 | 44.033 | 47.363 | met (stretch) |
+| Integrated differential output noise, 2.9 to 5.3 MHz, from .noise | at most 200 | 102.18 | uVrms | ff temp=85 | 82.448 | 102.18 | met |
+| Two-tone IM3, quadrature tones at 3.7 and 4.3 MHz of 50 mVpp differential each, low supply | at most -35 | -51.045 | dBc | ff vdd=1.62 | -51.832 | -51.045 | met |
+| Power at typical, 1.8 V, 27 C, after trim, from a transient | at most 3 | 1.9601 | mW | tt | 1.9601 | 1.9601 | met |
+| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at typical | at least 30 | 47.73 | dB | tt | 47.73 | 47.73 | met |
+| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at every corner | at least 30 | 47.576 | dB | ff | 47.576 | 47.73 | met |
+| Phase margin of each common-mode feedback loop, with its node's real load | at least 45 | 67.374 | deg | ff temp=-20 vdd=1.98 | 67.374 | 72.745 | met |
+| Constant-gm bias start-up: time from the supply ramp's end until its current settles within 2 % | at most 20 | 2.1805 | us | ss temp=-20 vdd=1.62 | 0.68 | 2.1805 | met |
 | Verilog-A model against transistors on centre frequency, same corner (model) | at most 1.5 |  | % |  |  |  | not measured |
-| Two-tone IM3 as the im3 row, at both ends of the temperature range on every process corner, code held from the 27 C trim | at most -35 | -42.251 | dBc | ff temp=-20 vdd=1.62 | -62.113 | -42.251 | met on the schematic |
-| Trimmed f0 of every mismatch sample at 27 C and 1.8 V, within 2.5 % of 4.092 MHz, so no sample runs out of trim range | at least 3.9897, at most 4.1943 | 4.0121 | MHz | ss sample 2 | 4.0121 | 4.1597 | met on the schematic |
-| Centre frequency after trim in every mismatch sample, at both ends of the temperature range, low supply and the largest permitted load | at least 3.8874, at most 4.2966 | 3.8515 | MHz | ff cload=1.5p temp=-20 vdd=1.62 sample 2 | 3.8515 | 4.1194 | missed on the schematic |
-| -3 dB bandwidth after trim in every mismatch sample, at the same points as f0_mismatch | at least 2.2 | 2.2688 | MHz | ss cload=1.5p temp=85 vdd=1.62 sample 11 | 2.2688 | 2.4548 | met on the schematic |
-| Low-frequency gain of each common-mode loop, at least 10, so the loop still regulates where the margin is read | at least 20 | 11.779 | dB | ff temp=85 vdd=1.62 | 11.779 | 29.694 | missed on the schematic |
-| Current left in the bias start-up device and the trim start-up assist after each supply ramp, at code 0 | at most 10 | 0.0030963 | nA | ff temp=85 vdd=1.98 | 2.7414e-07 | 0.0030963 | met on the schematic |
-| Centre frequency after trim with 0.5 pF and 1.5 pF per output side, the ends of the permitted load, trimmed with the same load | at least 3.8874, at most 4.2966 | 3.8744 | MHz | ff cload=1.5p temp=-20 vdd=1.62 | 3.8744 | 4.2156 | missed on the schematic |
-| -3 dB bandwidth after trim at the ends of the permitted load | at least 2.2 | 2.3056 | MHz | ss cload=1.5p temp=85 vdd=1.62 | 2.3056 | 2.533 | met on the schematic |
+| Two-tone IM3 as the im3 row, at both ends of the temperature range on every process corner, code held from the 27 C trim | at most -35 | -42.263 | dBc | ff temp=-20 vdd=1.62 | -62.633 | -42.263 | met |
+| Trimmed f0 of every mismatch sample at 27 C and 1.8 V, within 2.5 % of 4.092 MHz, so no sample runs out of trim range | at least 3.9897, at most 4.1943 | 4.01 | MHz | ss sample 2 | 4.01 | 4.1649 | met |
+| Centre frequency after trim in every mismatch sample, at both ends of the temperature range, low supply and the largest permitted load | at least 3.8874, at most 4.2966 | 3.8516 | MHz | ff cload=1.5p temp=-20 vdd=1.62 sample 11 | 3.8516 | 4.1319 | missed, pending |
+| -3 dB bandwidth after trim in every mismatch sample, at the same points as f0_mismatch | at least 2.2 | 2.2494 | MHz | ss cload=1.5p temp=85 vdd=1.62 sample 11 | 2.2494 | 2.4557 | met |
+| Low-frequency gain of each common-mode loop, at least 20 dB, so the loop still regulates where the margin is read | at least 20 | 11.779 | dB | ff temp=85 vdd=1.62 | 11.779 | 29.694 | missed, pending |
+| Current left in the bias start-up device and the trim start-up assist after each supply ramp, at code 0 | at most 10 | 0.0030963 | nA | ff temp=85 vdd=1.98 | 2.7414e-07 | 0.0030963 | met |
+| Centre frequency after trim with 0.5 pF and 1.5 pF per output side, the ends of the permitted load, trimmed with the same load | at least 3.8874, at most 4.2966 | 3.9144 | MHz | ff cload=0.5p temp=-20 vdd=1.62 | 3.9144 | 4.2137 | met |
+| -3 dB bandwidth after trim at the ends of the permitted load | at least 2.2 | 2.2985 | MHz | ss cload=1.5p temp=85 vdd=1.62 | 2.2985 | 2.5392 | met |
+
+Section1 alone, drawn and extracted:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Centre of section1's complex pole, the peak of its I response to a +f input with the node 2 inputs at vcm, after trim at 27 C and 1.8 V, held at the corner's supply and temperature | at least 3.8874, at most 4.2966 | 4.1185 | MHz | ff | 4.0728 | 4.1185 | met |
+| Centre of section1's pole over its half bandwidth at the trim point, within 2 % of the schematic's figure at every corner | at least 2.947, at most 3.055 | 2.9848 |  | ss | 2.9848 | 3.0043 | met |
 
 ## Pins
 
