@@ -222,12 +222,18 @@ class Filter:
         freq = np.real(self.sim.vector("frequency"))
         return freq, self.sim.vector(f"v({output}_p)") - self.sim.vector(f"v({output}_n)")
 
-    def f0_bw(self, output="iout"):
+    output = "iout"
+
+    def figures(self, freq, magnitude):
+        """Centre and -3 dB width of one swept response."""
+        return f0_bw(freq, magnitude)
+
+    def f0_bw(self, output=None):
         """Centre and bandwidth; a wide sweep is the fallback where the band leaves the usual one."""
         for sweep in (SWEEP, WIDE_SWEEP):
-            freq, response = self.response(output, sweep)
+            freq, response = self.response(output or self.output, sweep)
             try:
-                return f0_bw(freq, np.abs(response))
+                return self.figures(freq, np.abs(response))
             except MeasureError as error:
                 failure = error
         raise BenchError(f"no passband at code {self.code}: {failure}")

@@ -4,9 +4,9 @@
 import re
 from pathlib import Path
 
-from filter import (CELLS, SOURCE_OHMS, SWEEP, TRIM_TEMP, TRIM_VDD, WIDE_SWEEP, BenchError, Filter, condition,
-                    input_lines, report, run, supply_lines, trim_pin_lines)
-from measure import MeasureError, f0_bw, peak_frequency
+from filter import (CELLS, SOURCE_OHMS, TRIM_TEMP, TRIM_VDD, Filter, condition, input_lines, report, run,
+                    supply_lines, trim_pin_lines)
+from measure import f0_bw, peak_frequency
 
 NEXT_STAGE_UNITS = 4    # section2's G units driven by node 1, in each path
 
@@ -48,14 +48,10 @@ def fixture():
 class Section(Filter):
     """Trim and figures on the I response at node 1; the centre is the peak of that response."""
 
-    def f0_bw(self, output="n1i"):
-        for sweep in (SWEEP, WIDE_SWEEP):
-            freq, response = self.response(output, sweep)
-            try:
-                return peak_frequency(freq, abs(response)), f0_bw(freq, abs(response))[1]
-            except MeasureError as error:
-                failure = error
-        raise BenchError(f"no pole in the sweep at code {self.code}: {failure}")
+    output = "n1i"
+
+    def figures(self, freq, magnitude):
+        return peak_frequency(freq, magnitude), f0_bw(freq, magnitude)[1]
 
 
 def main():
