@@ -166,7 +166,7 @@ The reviewer found the CMFB current bookkeeping, the common-mode margin at the h
 Review of the first circuit and of the plan for the drawn core
 --------------------------------------------------------------
 
-The first transistor-level filter was read as a design review (D1 to D5), and the plan for the drawn section1 and the model was read by a reviewer with no part in it (E1 to E5). E2 to E4 concern the model, which is not built yet.
+The first transistor-level filter was read as a design review (D1 to D5), and the plan for the drawn section1 and the model was read by a reviewer with no part in it (E1 to E5). E2 to E4 concern the model, which is not built yet, so their fixes are planned and their tests wait in the pending file.
 
 .. list-table::
    :header-rows: 1
@@ -214,6 +214,24 @@ The first transistor-level filter was read as a design review (D1 to D5), and th
      - The section1 bench prints the ratio of the pole's centre to its half bandwidth at the trim point, and own row pole_ratio holds it within 2 % of the schematic's figure at every corner (2.947 to 3.055).
      - row pole_ratio; hand runs in ``doc/review_runs.rst``
      - 14 units in both paths give 3.23 and 12 in one path 2.88 to 2.90 at every corner, both outside. The extracted section gives 2.985 to 3.004.
+   * - E2
+     - Node capacitances read from netlist values miss the MIM corner (179 to 237 fF a square) and every MOS capacitance, so a correct filter's model misses f0 by up to 2.7 %.
+     - major
+     - The model will take each node capacitance from an AC admittance run of its section at the corner, with the extracted section1 for node 1. Not built yet.
+     - model bench and row model_f0, listed in the pending file under model and model_f0
+     - Not built yet.
+   * - E3
+     - One irr_db cannot hold both budget tests, since equation (31) gives 45.97 dB with no filter and divides by zero for an ideal filter, while (30) gives 0 dB and 48.8 dB.
+     - major
+     - The budget will print irr_db from (31) and sir_db from (30), and the datasheet will say which figure each curve shows. Not built yet.
+     - budget tests, listed in the pending file under model
+     - Not built yet.
+   * - E4
+     - A capacitor count slip cannot move model_f0, because the model takes each capacitance from the patched section, and one unit at node 1 or 3 moves f0 only 1.26 %.
+     - minor
+     - The model fault will drop two or more of section2's cross-coupling units in both paths. Not built yet.
+     - the model fault, listed in the pending file under model_fault
+     - Not built yet.
    * - E5
      - The extracted section1 renumbers its devices, so sample k of the extracted filter is a different draw from sample k of the schematic.
      - minor
@@ -266,5 +284,11 @@ The crossings of the specification's ranges were run as a review (``make review-
      - 20 fF a side on node 1 in the top cell, as the other nodes' routing estimate.
      - every filter row
      - In the extracted run.
+   * - L5
+     - The pending file still listed the layout, its fault and the extracted filter as not built, and row C1 of this table said the same.
+     - minor
+     - Both updated after the extracted runs. Rows for parts now built left the pending file.
+     - reading signoff/pending against the clean-clone sign-off run
+     - Done.
 
 The reviewer found sound: the I and Q node 1 nets within 1 fF of each other, the vcmfb lines within 0.02 fF, the shorted dummies dropped by LVS, the planted fault caught by LVS for the wiring it changes, and the section1 bench's +f phasors, load, held node 2 and trim. It did not check whole-filter runs, antenna rules, wire resistance or mismatch samples.
