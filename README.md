@@ -16,7 +16,7 @@ Bakshift is a third-order Butterworth complex (polyphase) Gm-C bandpass filter f
 
 ## Results
 
-The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a clean clone of commit 57bd832, with an empty HOME, which took 24 minutes on 8 cores. Every row of the whole filter simulates section1 drawn and extracted (capacitance only), with the other blocks as schematics with estimated wire loads. The status words are shortened from the command's, which adds "on the schematic" in this configuration because those other blocks are schematics. `signoff run signoff/bakshift.toml` ended in SIGNOFF OPEN: the rows f0, f0_mismatch and cmfb_gain miss and are listed in `signoff/pending` with their reasons, and the model row waits for the model. `signoff run signoff/section1.toml` ended in SIGNOFF PASS, with its layout fault caught. The schematic figures beside these are in `doc/layout_results.rst`.
+The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a clean clone of commit 13c7403, with an empty HOME, which took about 25 minutes on 8 cores (an earlier clean run on commit 57bd832 gave the same tables). Every row of the whole filter simulates section1 drawn and extracted (capacitance only), with the other blocks as schematics with estimated wire loads. The status words are shortened from the command's, which adds "on the schematic" in this configuration because those other blocks are schematics. `signoff run signoff/bakshift.toml` ended in SIGNOFF OPEN: the rows f0, f0_mismatch and cmfb_gain miss and are listed in `signoff/pending` with their reasons, and the model row waits for the model. `signoff run signoff/section1.toml` ended in SIGNOFF PASS, with its layout fault caught. The schematic figures beside these are in `doc/layout_results.rst`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
