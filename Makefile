@@ -4,13 +4,23 @@ CONFIG := signoff/bakshift.toml
 SIGNOFF := signoff
 PYTHON := python3
 
-.PHONY: typical test check sections review review-codes review-unit review-drift review-headroom review-cpu review-redraw
+.PHONY: typical test check sections review review-model review-budget review-spread review-irr datasheet review-codes review-unit review-drift review-headroom review-cpu review-redraw
 
 # TRIMMED FILTER AT TYPICAL
-typical: sections layout
+typical: sections layout model
 	@$(SIGNOFF) sim $(CONFIG) trim --corner tt --at temp=27 --at vdd=1.8 --at cload=1p --samples 0 | grep -E '^trim '
 	@$(SIGNOFF) sim $(CONFIG) irr --corner tt --samples 0 | grep -E '^irr '
 	@$(SIGNOFF) sim $(CONFIG) function --corner tt | grep -E '^function '
+	@$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 | grep -E '^model '
+	@$(PYTHON) model/error_budget.py --gain-pct 0.5 --phase-deg 0.5 --no-filter
+
+# BEHAVIOURAL MODEL
+.PHONY: model
+model: build/bakshift.osdi
+
+build/bakshift.osdi: model/bakshift.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 sections:
 	$(PYTHON) cells/make_sections.py
@@ -20,7 +30,7 @@ sections:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: sections layout test
+check: sections layout model test
 	@mkdir -p build; status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		$(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
 	done; exit $$status
@@ -66,6 +76,39 @@ review-crossings:
 	$(call crossing,xs_cold,-20,1.62)
 	$(call crossing,xf_hot_rc,85,1.62)
 	$(call crossing,xf_hot,85,1.62)
+
+# MODEL RECORD AND DATASHEET, RECORDED IN doc/model_record.rst AND doc/datasheet.rst
+# The spread runs take the code that the model run trimmed at each corner, and go on past a sample that
+# fails, because the record counts the pairs that it gets.
+REVIEW := build/review
+trimmed_code = $$($(PYTHON) -c 'import json, sys; print(json.load(open(sys.argv[1]))["code"])' $(REVIEW)/model/spec/model/$(1)/parameters.json)
+
+review-model: model
+	$(SIGNOFF) sim $(CONFIG) model --samples 0 --out $(REVIEW)/model
+review-budget: model
+	$(SIGNOFF) sim $(CONFIG) budget --samples 0 --out $(REVIEW)/budget_nominal
+	for corner in tt ss ff; do \
+		$(SIGNOFF) sim $(CONFIG) budget --corner $$corner --samples 16 --out $(REVIEW)/budget_$$corner || exit 1; \
+	done
+review-spread: review-model
+	for corner in tt ss ff; do \
+		$(SIGNOFF) sim $(CONFIG) spread --corner $$corner --samples 32 --at code=$(call trimmed_code,$$corner) \
+			--out $(REVIEW)/spread_$$corner; \
+	done
+review-irr: model
+	$(SIGNOFF) sim $(CONFIG) irr --samples 16 --out $(REVIEW)/irr
+	$(SIGNOFF) sim $(CONFIG) codes --out $(REVIEW)/codes
+
+model-record: review-spread review-irr
+	$(PYTHON) model/record.py $(REVIEW) doc/data/model_record.csv
+
+budget-sweep: review-budget
+	$(PYTHON) model/budget_sweep.py $(REVIEW)/budget_nominal/spec/budget/tt/response.json doc/data/budget_sweep.csv
+
+# plots need matplotlib: pip install -r doc/requirements.txt
+datasheet: model-record budget-sweep
+	$(PYTHON) doc/datasheet_data.py curves $(REVIEW) doc/data
+	$(PYTHON) doc/plots.py doc/data doc
 
 # LAYOUT
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

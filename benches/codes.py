@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """f0 at every trim code at 27 C and 1.8 V: monotonic, largest step and the end codes."""
 
+from pathlib import Path
+
 import numpy as np
 
 from filter import BITS, F_IF, TRIM_TEMP, TRIM_VDD, Filter, condition, filter_fixture, report, run
@@ -12,6 +14,8 @@ def main():
     dut.set_condition(TRIM_TEMP, TRIM_VDD)
     f0 = np.array([dut.f0_at(code) for code in range(2 ** BITS)])
     steps = 100 * (f0[1:] / f0[:-1] - 1)
+    with open(Path(point["dir"]) / "codes.csv", "w") as table:
+        table.write("code,f0_hz\n" + "".join(f"{code},{value:.6g}\n" for code, value in enumerate(f0)))
     for code, value in enumerate(f0):
         step = f"{steps[code - 1]:+.2f} %" if code else ""
         print(f"code {code:2d}: f0 {value / 1e6:.4f} MHz {step}")

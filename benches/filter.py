@@ -166,11 +166,16 @@ def top_lines(open_loops=(), iref_meter=False):
 class Filter:
     """One loaded filter: the code, the supply, the temperature and AC figures, in one mismatch draw."""
 
-    def __init__(self, point, title, fixture, top=True, solver=None, cells=None):
+    def __init__(self, point, title, fixture, top=True, solver=None, cells=None, sim=None):
+        """sim, where given, is an ngspice run of an earlier bench deck, whose circuit is replaced by this one."""
         self.point = point
-        self.sim = Ngspice(log_path=Path(point["dir"]) / "ngspice.log")
-        self.sim.command("set ngbehavior=hsa")
-        self.sim.command("set num_threads=1")
+        if sim is None:
+            sim = Ngspice(log_path=Path(point["dir"]) / "ngspice.log")
+            sim.command("set ngbehavior=hsa")
+            sim.command("set num_threads=1")
+        else:
+            sim.command("remcirc")
+        self.sim = sim
         self.sim.load(deck(point, title, fixture, top, cells))
         if solver:
             self.sim.command(f"option {solver}")

@@ -35,7 +35,13 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
 class Ngspice:
     """Load a deck, send commands, read vectors. Every command's output is kept in self.log."""
 
+    live = None
+
     def __init__(self, log_path=None):
+        # One library serves the whole process, so a second object would take over the first one's circuit
+        # and output. A bench that needs another deck replaces the circuit in the one run instead.
+        if Ngspice.live is not None:
+            raise SimulationError("an ngspice run is already open in this process; close it first")
         library = os.environ.get("NGSPICE_LIBRARY") or ctypes.util.find_library("ngspice") or "libngspice.so.0"
         self.library = ctypes.CDLL(library)
         self.log, self.errors, self.exited = [], [], None
@@ -44,6 +50,21 @@ class Ngspice:
         self.library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        Ngspice.live = self
+        self._user_init()
+
+    def _user_init(self):
+        """The run's own .spiceinit (Verilog-A models, options), which the shared library does not read by itself."""
+        folder = os.environ.get("SPICE_USERINIT_DIR")
+        if not folder:
+            return
+        path = os.path.join(folder, ".spiceinit")
+        if not os.path.isfile(path):
+            raise SimulationError(f"SPICE_USERINIT_DIR is {folder}, which has no .spiceinit")
+        with open(path) as init:
+            for line in init:
+                if line.strip() and not line.lstrip().startswith("*"):
+                    self.command(line.strip())
 
     def _output(self, text, _ident, _user):
         line = text.decode(errors="replace")
@@ -92,3 +113,5 @@ class Ngspice:
     def close(self):
         if self.log_file:
             self.log_file.close()
+        if Ngspice.live is self:
+            Ngspice.live = None
