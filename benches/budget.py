@@ -8,31 +8,20 @@ from pathlib import Path
 
 import numpy as np
 
-from filter import F_IF, Filter, condition, filter_fixture, report, run
+from filter import condition, filter_fixture, report, run, trimmed
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import error_budget  # noqa: E402
 
-SPOT = (F_IF, F_IF, 1)
 CURVE = (0.5e6, 8.0e6, 151)      # 50 kHz steps for the datasheet's response
 GAIN_PCT = 0.5
 PHASE_DEG = 0.5
 
 
-def outputs(dut, sign):
-    """Differential I and Q output phasors for Q lagging (sign +1) or leading (sign -1)."""
-    dut.set_phasors(sign)
-    phasors = tuple(complex(dut.response(output, SPOT)[1][0]) for output in ("iout", "qout"))
-    dut.set_phasors(+1)
-    return phasors
-
-
 def main():
     point = condition()
-    dut = Filter(point, "bakshift budget", filter_fixture(point))
-    code, _ = dut.trim()
-    dut.set_condition(point["temp"], point["vdd"])
-    response = error_budget.from_runs(outputs(dut, +1), outputs(dut, -1))
+    dut, code, _ = trimmed(point, "bakshift budget", filter_fixture(point))
+    response = error_budget.from_runs(dut.spot(+1), dut.spot(-1))
     error_budget.write_response(response, Path(point["dir"]) / "response.json")
 
     # response to +f and -f at the I output

@@ -272,6 +272,14 @@ class Filter:
         self.set_code(code)
         return code, untrimmed
 
+    def spot(self, sign):
+        """Differential I and Q output phasors at F_IF for Q lagging (sign +1) or leading (sign -1); the wanted
+        side is left set."""
+        self.set_phasors(sign)
+        phasors = tuple(complex(self.response(output, (F_IF, F_IF, 1))[1][0]) for output in ("iout", "qout"))
+        self.set_phasors(+1)
+        return phasors
+
     def set_phasors(self, sign):
         """Q = -j (sign +1, the wanted side) or Q = +j (sign -1, the image) against I = 1."""
         self.sim.command(f"alter @vac_qin_p[acphase]={-90 * sign:g}")
@@ -279,6 +287,15 @@ class Filter:
 
     def close(self):
         self.sim.close()
+
+
+def trimmed(point, title, fixture):
+    """A filter trimmed at 27 C and 1.8 V and set to the run's own temperature and supply, with its code and
+    untrimmed f0."""
+    dut = Filter(point, title, fixture)
+    code, untrimmed = dut.trim()
+    dut.set_condition(point["temp"], point["vdd"])
+    return dut, code, untrimmed
 
 
 def report(name, value):

@@ -1,23 +1,13 @@
 #!/usr/bin/env python3
 """Image rejection at 4.092 MHz after trim, worse of the I and Q outputs, with the sample's trimmed f0."""
 
-from filter import F_IF, TRIM_TEMP, TRIM_VDD, Filter, condition, filter_fixture, report, run
+from filter import TRIM_TEMP, TRIM_VDD, Filter, condition, filter_fixture, report, run
 from measure import image_rejection_db, worst
-
-SPOT = (F_IF, F_IF, 1)
 
 
 def rejection(dut):
     """Wanted over image at F_IF for the I and Q outputs."""
-    figures = []
-    for output in ("iout", "qout"):
-        dut.set_phasors(+1)
-        wanted = dut.response(output, SPOT)[1][0]
-        dut.set_phasors(-1)
-        image = dut.response(output, SPOT)[1][0]
-        figures.append(image_rejection_db(wanted, image))
-    dut.set_phasors(+1)
-    return figures
+    return [image_rejection_db(wanted, image) for wanted, image in zip(dut.spot(+1), dut.spot(-1))]
 
 
 def main():

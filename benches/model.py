@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from filter import (F_IF, SWEEP, BenchError, Filter, condition, filter_fixture, report, run, top_lines)
+from filter import F_IF, SWEEP, BenchError, Filter, condition, filter_fixture, report, run, top_lines, trimmed
 from measure import f0_bw
 
 NODES = (1, 2, 3)
@@ -166,9 +166,7 @@ def main():
     point = condition()
 
     # TRANSISTORS
-    transistors = Filter(point, "bakshift model: transistor filter", filter_fixture(point))
-    code, untrimmed = transistors.trim()
-    transistors.set_condition(point["temp"], point["vdd"])
+    transistors, code, untrimmed = trimmed(point, "bakshift model: transistor filter", filter_fixture(point))
     f0_transistors, bw_transistors = transistors.f0_bw()
 
     # BLOCKS

@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 """Trimmed centre frequency and bandwidth at the run's supply and temperature."""
 
-from filter import F_IF, Filter, condition, filter_fixture, report, run
+from filter import F_IF, condition, filter_fixture, report, run, trimmed
 
 
 def main():
     point = condition()
-    dut = Filter(point, "bakshift trim", filter_fixture(point))
-    code, untrimmed = dut.trim()
-    dut.set_condition(point["temp"], point["vdd"])
+    dut, code, untrimmed = trimmed(point, "bakshift trim", filter_fixture(point))
     f0, bw = dut.f0_bw()
     print(f"trim code {code}, untrimmed f0 {untrimmed / 1e6:.4f} MHz, {dut.sweeps} sweeps, "
           f"f0 {f0 / 1e6:.4f} MHz ({100 * (f0 / F_IF - 1):+.2f} %) at {point['temp']:g} C {point['vdd']:g} V")

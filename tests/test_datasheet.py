@@ -1,0 +1,66 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+import datasheet_data as data  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def test_point_reads_conditions_and_sample():
+    assert data.point("ff cload=1.5p temp=-20 vdd=1.62 sample 11") == ("ff", {"cload": "1.5p", "temp": "-20", "vdd": "1.62"}, 11)
+    assert data.point("tt") == ("tt", {}, None)
+
+
+@pytest.mark.parametrize("where", ["", "tt sample", "tt sample x", "tt nonsense"])
+def test_point_refuses_garbled_fields(where):
+    with pytest.raises((data.DataError, ValueError, StopIteration)):
+        data.point(where)
+
+
+def test_typical_is_tt_at_27_c_1_8_v_1_pf():
+    assert data.typical("tt temp=27 vdd=1.8")
+    assert data.typical("tt sample 3")
+    assert not data.typical("tt temp=-20 vdd=1.8")
+    assert not data.typical("tt cload=1.5p temp=27 vdd=1.8")
+    assert not data.typical("ss")
+
+
+def table(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+    return path
+
+
+def row(text, name):
+    return next(line.strip() for line in text.splitlines() if line.strip().startswith(name + ","))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_min_row_in_both_orders(tmp_path, order):
+    lines = ["irr,tt sample 1,44.1,dB,x", "irr,ss sample 2,39.5,dB,x", "irr,ff sample 1,47.0,dB,x"][::order]
+    output = tmp_path / "table.rst"
+    data.characteristics(table(tmp_path, lines), "test run", output)
+    assert row(output.read_text(), "irr").startswith('irr, at least 30, 39.5, "ss sample 2", 44.1, dB, met')
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_window_row_takes_the_farther_side(tmp_path, order):
+    lines = ["f0,tt temp=27 vdd=1.8,4.05,MHz,x", "f0,ss temp=85 vdd=1.62,3.90,MHz,x", "f0,ff temp=-20 vdd=1.98,4.31,MHz,x"][::order]
+    output = tmp_path / "table.rst"
+    data.characteristics(table(tmp_path, lines), "test run", output)
+    assert row(output.read_text(), "f0").startswith('f0, 3.8874 to 4.2966, 4.31, "ff temp=-20 vdd=1.98", 4.05, MHz, unmet')
+
+
+def test_a_row_with_no_values_is_open(tmp_path):
+    output = tmp_path / "table.rst"
+    data.characteristics(table(tmp_path, []), "test run", output)
+    assert ", not measured, , , %, open," in row(output.read_text(), "model_f0")
+
+
+def test_a_missing_values_table_fails(tmp_path):
+    with pytest.raises(data.DataError):
+        data.characteristics(tmp_path / "none.csv", "test run", tmp_path / "table.rst")
