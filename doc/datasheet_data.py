@@ -68,7 +68,7 @@ def samples(review, output):
         handle.writelines(f"{corner},{sample},{value:.4f}\n" for corner, sample, value in sorted(rows))
 
     with open(output / "budget_samples.csv", "w") as handle:
-        handle.write(header(review / "budget_CORNER") + "corner,sample,irr_db,sir_db\n")
+        handle.write(header(f"{review}/budget_tt, budget_ss and budget_ff") + "corner,sample,irr_db,sir_db\n")
         for corner in CORNERS:
             folders = sorted((review / f"budget_{corner}" / "spec" / "budget").glob(f"{corner}_sample_*"),
                              key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
@@ -148,12 +148,12 @@ def characteristics(values_csv, run, output):
             if high[1] - spec["max"] > spec["min"] - worst:
                 worst_where, worst = high
         typicals = [value for where, value in values if typical(where)]
-        typical_text = f"{statistics.median(typicals):.4g}" if typicals else ""
+        typical_text = f"{statistics.median(typicals):.5g}" if typicals else ""
         met = spec.get("min", -float("inf")) <= worst <= spec.get("max", float("inf"))
         status = "reported" if not ("min" in spec or "max" in spec) else "met" if met else "unmet"
         if spec.get("stretch"):
             name += " (stretch)"
-        lines.append(f'   {name}, {limit_text(spec)}, {worst:.4g}, "{worst_where}", {typical_text}, {unit}, {status}, "{source}"')
+        lines.append(f'   {name}, {limit_text(spec)}, {worst:.5g}, "{worst_where}", {typical_text}, {unit}, {status}, "{source}"')
     Path(output).write_text("\n".join(lines) + "\n")
 
 

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first transistor-level filter, with its cause and fix. The runs named are development runs of the command benches on the schematic.
+Each failure met while building the filter, its layout and its model, with its cause and fix. The runs named are development runs of the command benches.
 
 Unit excess phase with a large input pair
 -----------------------------------------
@@ -62,3 +62,13 @@ Node 1 detuned by the drawn wiring
 ----------------------------------
 
 The first extraction of the drawn section1, with the schematic's 24 floating and 12 grounded squares a path, put the untrimmed pole of section1 at 3.792 MHz, against 4.069 MHz for the schematic with its old wire estimate of 68 fF a side and 4.091 MHz for the schematic with none (``section1_pole`` at tt, code 13). Each node 1 net carries about 805 fF of wiring in the layout: 342 fF to vss, mostly from the shields beside the node buses, 197 fF to its partner, 96 fF to vdd and 51 fF to the vcmfb line. That is about 0.5 pF of differential capacitance, where the estimate had 34 fF. The trim moves every unit alike, so it cannot pull node 1 back against nodes 2 and 3. We took one square of each kind out of both C1 arrays (22 floating and 11 grounded squares a path) and left them in place as shorted spares, so every square keeps its neighbours. A single spare moves its kind's centroid, by at most 0.4 of a pitch here. The extracted pole then sits at 4.102 MHz at code 13, 0.8 % above the schematic with the old estimate. The wiring does not follow the MIM corner, so the offset is +1.7 % with high and -0.2 % with low capacitors. The schematic of section1 alone has no wiring since LVS refuses ideal capacitors, so it now sits about 8 % high, and its figures are not those of the product.
+
+Node holds and the transient operating point
+--------------------------------------------
+
+The model bench and the spread bench hold every ladder node at AC ground with 1 uF to read one node's admittance. In the spread run at ss, code 30, sample 2, the operating point failed through gmin and source stepping and fell back to a transient one, which cannot settle behind 1 uF in its fixed time. The two probe units then read 6.0 uS instead of about 14 uS, and the bench printed them without complaint. The plain filter of the same sample finds its operating point directly (codes run at ss, two samples). The bench now opens the holds for its first operating point and fails whenever an AC run falls back to a transient operating point with the holds in place. That sample still fails, so the record counts only the pairs that ran.
+
+Model record held every plot
+----------------------------
+
+The first model record loaded a fresh model deck for each of its 6,000 AC runs a corner in one ngspice run. ngspice keeps every analysis's plot until it is destroyed, so the process grew past 6 GB and slowed to a few runs a second by the third corner, while a whole sign-off ran beside it. It was stopped. The record now destroys the plots after each sample, and 6,000 runs take about 9 s in 40 MB.

@@ -70,3 +70,62 @@ Each attempt at the drift that limits f0_load, f0_mismatch and bw_mismatch, with
 1. The trim's start-up assist was left on at cold and high supply (see the design failures). Fixing it took f0 of a fast part at -20 C 1.98 V from 4.623 MHz to 4.061 MHz, and the f0 row is met at every corner in the full run. It did not touch the low-supply points.
 2. The unit loads and their trim copies went from W=3 to W=6 for headroom. In the full run on that netlist, the worst f0 at ff -20 C 1.62 V with 1.5 pF is 3.874 MHz (f0_load), 0.3 % under the limit.
 3. The eight PMOS copies that source the tail bias (xfp) were lengthened from W=6 L=4 to W=12 L=8, to cut their channel-length modulation as vdd moves. A development run of the drift bench at tt gave -1.74 % and +1.47 % at 1.62 and 1.98 V, against -1.48 % and +1.29 % before, and the mirror ratio moved the trimmed code from 13 to 16. The change was not kept.
+
+Behavioural model
+-----------------
+
+``model/bakshift.va`` writes the three ladder nodes of each path as the synthesis table gives them. Each node is one differential voltage with the equation C dV/dt + G V = u times the sum of the unit counts times the source nodes. The counts are constants in the model (4 for every ladder transconductor, 13, 26 and 13 for the cross-coupling), so that a count slip in a section shows up as a difference between the model and the transistors. The unit's excess phase is one pole on every source node voltage, which equals a pole in every transconductor because every transconductor is built of the same unit. Each node's conductance is the unit's output conductance times the units on the node, plus a remainder from the block simulation (mainly the CMFB sense resistors, about 0.8 to 1.0 uS). Every transconductor and node capacitance of each path has its own relative mismatch parameter. The input has the front-end gain imbalance eps and phase imbalance theta in the form of Mahattanakul, "The Effect of I/Q Imbalance and Complex Filter Component Mismatch in Low-IF Receivers", section II, equations (5) and (6). ``make model`` compiles it with OpenVAF into ``build/bakshift.osdi``, and the configuration loads it through ``[spice] osdi``.
+
+The model bench (``benches/model.py``) trims the transistor filter at 27 C and 1.8 V, holds the code, and reads f0 and bandwidth at the run's own supply and temperature. It then replaces the circuit in the same ngspice run by the flattened filter with a probe unit and a 1 uF hold on every ladder node side, at the same code and condition, and reads these block figures at 4.092 MHz:
+
+- the probe unit sits on the filter's own vbn and vbp and the node 2 vcmfb line, with its outputs held at node 2's operating point. Y21 gives u and the excess-phase pole, and Y22 gives the output conductance.
+- each node's differential admittance, with a current injected into that node and every other node held. The node's own self-loop units (4 at nodes 1 and 3) are taken off with the Y21 just read, because the model adds them back, and the rest gives C and G.
+
+The holds are opened while the operating point is found, and a run whose operating point falls back to a transient one fails (see the design failures). The figures of the review run ``make review-model`` on commit 17fb468, section1 extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - u (uS)
+     - Excess phase (deg)
+     - C1, C2, C3 (pF)
+     - Transistor f0 / bw (MHz)
+     - Model f0 / bw (MHz)
+     - f0_err_pct
+   * - tt 27 C 1.8 V
+     - 13
+     - 12.59
+     - -0.182
+     - 6.372, 12.891, 6.501
+     - 4.0555 / 2.4282
+     - 4.0566 / 2.4289
+     - 0.028
+   * - ss -20 C 1.62 V
+     - 30
+     - 14.21
+     - -0.165
+     - 7.159, 14.606, 7.301
+     - 4.0495 / 2.4265
+     - 4.0515 / 2.4279
+     - 0.050
+   * - ff 85 C 1.98 V
+     - 3
+     - 11.19
+     - -0.198
+     - 5.641, 11.297, 5.758
+     - 4.0991 / 2.4505
+     - 4.1003 / 2.4510
+     - 0.029
+
+Against the synthesis values of 6.32, 12.64 and 6.32 pF, the node capacitances follow the MIM corner (about +13 % at ss and -11 % at ff). Beyond their MIM squares (0.2061 pF each at tt, from the spread run) nodes 1, 2 and 3 carry 0.71, 0.42 and 0.73 pF at tt of wiring, MOS capacitance and, at node 3, half of the 1 pF output load a side. A sum of netlist values would miss both. The model stays above the transistors by 0.03 to 0.05 %, well inside the 1.5 % of model_f0 and the aim of 0.5 %. The remaining error is mostly the reverse feedthrough of the units (Cgd between held nodes is counted as a grounded capacitance).
+
+The planted fault ``section2_cross_units_dropped`` keeps 24 of the 26 cross-coupling units at node 2 in both paths. The model keeps 26, so it sits 5.49 % above the transistors at any code (development runs of the patched copy at ss, where the code pins at 31, and at ff).
+
+Error budget
+------------
+
+``model/error_budget.py`` combines the filter's H_S and H_M at +4.092 and -4.092 MHz with a front-end imbalance through equations (13) and (14) of the same paper. It prints ``irr_db``, the in-band ratio of equation (31), and ``sir_db``, the ratio of equation (30), both with equal signal and image power. Without a filter, 0.5 % and 0.5 degrees give irr_db = 45.97 dB, which is the front end's own image rejection of equation (29). The transistor row irr is a third figure, one output's response to +f against -f with an ideal quadrature input.
+
+H_S and H_M come from two AC runs at +4.092 MHz, one with Q lagging I and one with Q leading (``benches/budget.py``). With Q lagging, V_iC = I + jQ is a single line at +f and V_iD = I - jQ a single line at -f, so the +f line of V_oC = O_I + jO_Q is H_S(+f) and its -f line is H_M(-f). Q leading gives H_M(+f) and H_S(-f) the same way. ``make review-budget`` runs it at every corner with 16 samples, and ``make budget-sweep`` sweeps the front-end imbalance on the typical response for the datasheet. The results are in ``doc/review_runs.rst``.

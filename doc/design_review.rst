@@ -43,9 +43,9 @@ Findings against the plan
    * - R5
      - One degree of unit excess phase moves f0 by 1.5 % and a model without it misses the model row.
      - major
-     - Small input pair. The model will carry the unit phase as a second pole.
-     - ``make review-unit``; row model_f0 (pending)
-     - -0.16 to -0.38 degrees at 5 MHz over codes 0 and 31 at ss and ff, over 0.3 degrees only at code 0 at ss. The model is not built yet.
+     - Small input pair. The model carries the unit phase as a second pole, fitted from the unit's Y21 at 4.092 MHz.
+     - ``make review-unit``; row model_f0
+     - -0.16 to -0.38 degrees at 5 MHz over codes 0 and 31 at ss and ff, over 0.3 degrees only at code 0 at ss. At the trimmed codes the model bench reads -0.17 to -0.20 degrees at 4.092 MHz, and model_f0 is 0.03 to 0.05 %.
    * - R6
      - With floating capacitors only, the common-mode node has too little capacitance and the loop of node 2 has little or no margin.
      - major
@@ -74,8 +74,8 @@ Findings against the plan
      - The error budget fed 0.5 % and 0.5 degrees as epsilon and theta gives 39.95 dB instead of 46 dB.
      - minor
      - epsilon is half the gain imbalance and theta half the phase imbalance.
-     - known-answer test of the error budget (pending)
-     - The error budget is not built yet.
+     - known-answer test of the error budget (``tests/test_error_budget.py``)
+     - 45.97 dB. Taking the full imbalances gives 39.95 dB, which the test would catch.
    * - R11
      - Trimmed benches rely on the mismatch draw surviving the switch from 27 C and 1.8 V to the run's condition.
      - major
@@ -166,7 +166,7 @@ The reviewer found the CMFB current bookkeeping, the common-mode margin at the h
 Review of the first circuit and of the plan for the drawn core
 --------------------------------------------------------------
 
-The first transistor-level filter was read as a design review (D1 to D5), and the plan for the drawn section1 and the model was read by a reviewer with no part in it (E1 to E5). E2 to E4 concern the model, which is not built yet, so their fixes are planned and their tests wait in the pending file.
+The first transistor-level filter was read as a design review (D1 to D5), and the plan for the drawn section1 and the model was read by a reviewer with no part in it (E1 to E5). E2 to E4 concern the model, built later, and their results are those of the model review runs in ``doc/review_runs.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -217,21 +217,21 @@ The first transistor-level filter was read as a design review (D1 to D5), and th
    * - E2
      - Node capacitances read from netlist values miss the MIM corner (179 to 237 fF a square) and every MOS capacitance, so a correct filter's model misses f0 by up to 2.7 %.
      - major
-     - The model will take each node capacitance from an AC admittance run of its section at the corner, with the extracted section1 for node 1. Not built yet.
-     - model bench and row model_f0, listed in the pending file under model and model_f0
-     - Not built yet.
+     - The model bench reads each node's admittance at 4.092 MHz in the whole filter at the run's corner and code, every other node held at AC ground, with the extracted section1 for node 1, and logs each capacitance beside 6.32, 12.64 and 6.32 pF.
+     - model bench log; row model_f0
+     - Node capacitances 6.37, 12.89 and 6.50 pF at tt, 7.16, 14.61 and 7.30 pF at ss, 5.64, 11.30 and 5.76 pF at ff. model_f0 0.03 to 0.05 % at the three corners.
    * - E3
      - One irr_db cannot hold both budget tests, since equation (31) gives 45.97 dB with no filter and divides by zero for an ideal filter, while (30) gives 0 dB and 48.8 dB.
      - major
-     - The budget will print irr_db from (31) and sir_db from (30), and the datasheet will say which figure each curve shows. Not built yet.
-     - budget tests, listed in the pending file under model
-     - Not built yet.
+     - ``model/error_budget.py`` prints irr_db from (31) and sir_db from (30), and irr_db is inf where H_MT is zero. The datasheet names the figure of each curve.
+     - ``tests/test_error_budget.py``
+     - 45.97 dB with no filter at 0.5 % and 0.5 degrees. An ideal Butterworth with no imbalance gives its own 48.97 dB in sir_db.
    * - E4
      - A capacitor count slip cannot move model_f0, because the model takes each capacitance from the patched section, and one unit at node 1 or 3 moves f0 only 1.26 %.
      - minor
-     - The model fault will drop two or more of section2's cross-coupling units in both paths. Not built yet.
-     - the model fault, listed in the pending file under model_fault
-     - Not built yet.
+     - The model fault drops two of section2's 26 cross-coupling units in both paths.
+     - fault section2_cross_units_dropped on model_f0
+     - The model sits 5.47 to 5.49 % above the transistors at the three corners of the clean-clone sign-off run of commit 2baa4a9 (code pinned at 31 at ss), so the fault is caught.
    * - E5
      - The extracted section1 renumbers its devices, so sample k of the extracted filter is a different draw from sample k of the schematic.
      - minor
@@ -292,3 +292,69 @@ The crossings of the specification's ranges were run as a review (``make review-
      - Done.
 
 The reviewer found sound: the I and Q node 1 nets within 1 fF of each other, the vcmfb lines within 0.02 fF, the shorted dummies dropped by LVS, the planted fault caught by LVS for the wiring it changes, and the section1 bench's +f phasors, load, held node 2 and trim. It did not check whole-filter runs, antenna rules, wire resistance or mismatch samples.
+
+Review of the model and the error budget
+----------------------------------------
+
+The plan for the behavioural model, its bench, the error budget and the model record was read by a reviewer with no part in it, before they were built. It checked the node equations and signs against the section generator, the differential basis of u, gout and C, the hold method (a full two-port network with Cgd feedthrough and an excess-phase pole gave the model within 0.08 % of the network), the H_S and H_M mapping against equations (13) and (14), and the known answer, and found them sound. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - M1
+     - A second ``Ngspice`` object shares the one library of the process, so a first object's commands run on the second circuit, its errors go to the other log and no longer raise, and two filters stay loaded.
+     - major
+     - A bench keeps one ngspice run and replaces its circuit (``remcirc``) for the next deck. A second live object is refused.
+     - ``tests/test_model.py`` (second object refused); model bench
+     - The model bench loads the filter, the block deck and the model deck in turn in one run.
+   * - M2
+     - The mean less three sigma of a dB figure misreads its lower tail, and the worst of 1,000 samples is a different statistic from the worst of 16.
+     - minor
+     - The record gives the worst of 1,000, the 0.135 % point, and the 10, 50 and 90 % points of the worst of each group of 16, beside the transistors' worst of 16. The sigma from 32 pairs is uncertain by about 13 %.
+     - ``tests/test_model.py`` (statistics of a known distribution); ``make model-record``
+     - See the model record in ``doc/review_runs.rst``.
+   * - M3
+     - equation (31) divides by zero for a filter with no mirror and no front-end imbalance, before sir_db is printed.
+     - minor
+     - irr_db is inf there, and sir_db is printed.
+     - ``tests/test_error_budget.py``
+     - Passes.
+   * - M4
+     - A measured lead gives a negative pole, which grows in a transient, and a phase of exactly zero divides by zero.
+     - minor
+     - Below 1e-4 degrees of lag the model takes no pole. A lead is never made a pole.
+     - ``tests/test_model.py`` (fit at -0.3, 0 and +0.05 degrees)
+     - Measured lags are 0.17 to 0.20 degrees at 4.092 MHz, so no run takes the no-pole path.
+   * - M5
+     - The plan gave no place for the I/Q difference of a node's conductance.
+     - minor
+     - The model has one conductance a node, the average of the two paths, and the bench logs both.
+     - model bench log
+     - The paths agree to four digits at every node and corner.
+   * - M6
+     - Scaling the capacitor spread by square count misweights the grounded squares, which enter a differential node in series (4.6 % too high at node 2).
+     - minor
+     - The spread bench gives one square's absolute sigma, scaled by the square root of the floating squares plus one eighth of the grounded squares a side, over the node's measured capacitance.
+     - ``tests/test_model.py`` (weights and draw scaling)
+     - Passes.
+   * - M7
+     - Nothing drives vcm in a model deck, so its operating point is singular.
+     - minor
+     - The model deck drives vcm from a source.
+     - model bench
+     - No singular matrix in the model runs.
+   * - M8
+     - The fault's reason (the trim brings the transistors back) is wrong at ss, where the code pins at 31.
+     - minor
+     - The patch says the model sits about 5.5 % above the transistors at the trimmed code, which holds at any code.
+     - fault section2_cross_units_dropped
+     - Caught at every corner.
+
+The reviewer did not check real Cgd and excess-phase values, OSDI parameter changes by ``alter``, or the bench's run time. The model bench takes about 45 s a corner.

@@ -590,3 +590,65 @@ To show that the ratio catches a miscounted cross-coupling, the bench was run by
      - missed at every corner
 
 Held at 85 C and 1.62 V, the ratio of the extracted section falls to 2.880 at tt (``signoff sim signoff/section1.toml section1_pole --corner tt --at temp=85 --at vdd=1.62``), because the unit's output conductance rises there. A ratio taken at the held point would not tell that from a one-unit slip, so the row takes it at the trim point. The bench still prints the held ratio as pole_ratio_held.
+
+Error budget on the transistor filter (E3)
+------------------------------------------
+
+``make review-budget`` on commit 17fb468, section1 extracted. The budget bench trims the filter at 27 C and 1.8 V, holds the code at the corner's own supply and temperature, reads H_S and H_M at 4.092 MHz from two AC runs (Q lagging and Q leading), and feeds them into ``model/error_budget.py`` with 0.5 % of gain and 0.5 degrees of phase imbalance. irr_db is the in-band ratio of equation (31) and sir_db the ratio of equation (30), with equal signal and image power. filter_db is the filter's own ratio of the magnitudes of H_S(+f) and H_S(-f).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal irr_db / sir_db / filter_db (dB)
+     - 16 samples, irr_db lowest to highest (dB)
+     - 16 samples, sir_db lowest to highest (dB)
+   * - tt 27 C 1.8 V
+     - 46.08 / 43.86 / 47.84
+     - 43.99 to 47.07
+     - 42.42 to 44.32
+   * - ss -20 C 1.62 V
+     - 46.06 / 43.83 / 47.80
+     - 43.64 to 47.12
+     - 42.20 to 44.39
+   * - ff 85 C 1.98 V
+     - 46.09 / 43.81 / 47.70
+     - 44.17 to 46.97
+     - 42.45 to 44.10
+
+Without the front end the filter's own mirror term is 84.4 dB under the wanted signal at tt, so the in-band figure is set by the front end's 45.97 dB, as the simulation results of Mahattanakul, "The Effect of I/Q Imbalance and Complex Filter Component Mismatch in Low-IF Receivers", section IV, find, and the filter's mismatch moves it by about 2 dB either way. sir_db is lower than either, because the image that the filter passes (-47.8 dB) adds to the front end's leak. ``make budget-sweep`` writes the sweep of the nominal tt response against front-end imbalance into ``doc/data/budget_sweep.csv``: irr_db falls to 33.95 dB and sir_db to 33.78 dB at 2 % and 2 degrees.
+
+Model record (M2, M6)
+---------------------
+
+``make model-record``, run as ``python3 model/record.py build/review doc/data/model_record.csv`` on the review runs of commit 17fb468 (model, spread, irr), with section1 extracted in every transistor run. The spread bench draws two units on the filter's own bias and two capacitor arrays of node 1's size (22 floating and 11 grounded squares a side) in each mismatch sample, at the code that the model run trimmed at that corner. One unit's sigma is that of the pair's relative difference over the square root of 2, because the bias chain moves every unit of a draw alike and has no I/Q effect. One square's sigma comes from the arrays' difference in the same way. Each of 1,000 model samples a corner then draws every transconductor with the unit's sigma over the square root of its unit count, and every node capacitance with the square's sigma times the square root of its floating squares plus one eighth of its grounded squares a side, over the measured node capacitance. The image rejection is taken as row irr takes it (the worse of the I and Q outputs, +f against -f), once for the filter alone and once with 0.5 % and 0.5 degrees of front-end imbalance in the model's input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Unit sigma, square sigma (pairs)
+     - Model alone: worst of 1,000, 0.135 % point (dB)
+     - Model alone: worst of 16, 10/50/90 % (dB)
+     - Transistors: worst of 16 (dB)
+     - With the front end: worst of 1,000, 0.135 % point (dB)
+   * - tt, 13
+     - 0.408 %, 0.119 fF (32)
+     - 42.56, 42.91
+     - 43.57 / 44.51 / 45.23
+     - 44.28
+     - 38.59, 38.84
+   * - ss, 30
+     - 0.444 %, 0.135 fF (31)
+     - 41.48, 41.86
+     - 42.55 / 43.97 / 45.05
+     - 44.03
+     - 38.29, 38.58
+   * - ff, 3
+     - 0.380 %, 0.105 fF (32)
+     - 42.64, 42.69
+     - 43.69 / 44.62 / 45.42
+     - 44.49
+     - 38.31, 38.60
+
+The transistors' worst of 16 lies between the 50 % and 90 % points of the model's worst-of-16 distribution at tt and ss and near its median at ff, so the model's mismatch matches the transistors' within the spread of 16 samples. The sigmas come from 31 or 32 pairs and are uncertain by about 13 % (one sigma), which moves the tail figures by about 1 dB. The ss spread run lost sample 2, whose operating point fell back to a transient one behind the node holds (see the design failures). Every model sample keeps at least 41.5 dB alone and 38.3 dB with the front end, above the 30 dB of row irr. With the front end, the image's leak through the front end and the filter's own image add, so the worst with the front end sits about 4 dB under the worst of the filter alone and about 7.4 dB under the front end's own 45.97 dB.

@@ -100,6 +100,8 @@ def rejection(sim, parameters):
         sim.load(model_deck(parameters, sign))
         sim.command(f"ac lin 1 {F_IF:g} {F_IF:g}")
         outputs[sign] = [abs(sim.vector(f"v({name}_p)")[0] - sim.vector(f"v({name}_n)")[0]) for name in ("iout", "qout")]
+        # every analysis leaves a plot behind, which over thousands of samples holds gigabytes
+        sim.command("destroy all")
     return min(20 * math.log10(outputs[+1][index] / outputs[-1][index]) for index in (0, 1))
 
 

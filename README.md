@@ -16,13 +16,13 @@ Bakshift is a third-order Butterworth complex (polyphase) Gm-C bandpass filter f
 
 ## Results
 
-The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a clean clone of commit 13c7403, with an empty HOME, which took about 25 minutes on 8 cores (an earlier clean run on commit 57bd832 gave the same tables). Every row of the whole filter simulates section1 drawn and extracted (capacitance only), with the other blocks as schematics with estimated wire loads. The status words are shortened from the command's, which adds "on the schematic" in this configuration because those other blocks are schematics. `signoff run signoff/bakshift.toml` ended in SIGNOFF OPEN: the rows f0, f0_mismatch and cmfb_gain miss and are listed in `signoff/pending` with their reasons, and the model row waits for the model. `signoff run signoff/section1.toml` ended in SIGNOFF PASS, with its layout fault caught. The schematic figures beside these are in `doc/layout_results.rst`.
+The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a clean clone of commit 2baa4a9, with an empty HOME, which took about 34 minutes on 8 cores. Every row of the whole filter simulates section1 drawn and extracted (capacitance only), with the other blocks as schematics with estimated wire loads. The model row compares the Verilog-A model, with its parameters from block simulations at the same corner, against the same transistors. The status words are shortened from the command's, which adds "on the schematic" in this configuration because those other blocks are schematics. `signoff run signoff/bakshift.toml` ended in SIGNOFF OPEN: the rows f0, f0_mismatch and cmfb_gain miss and are listed in `signoff/pending` with their reasons, and its three planted faults were caught (the model fault by model_f0 at 5.47 to 5.49 %). `signoff run signoff/section1.toml` ended in SIGNOFF PASS, with its layout fault caught. The schematic figures beside these are in `doc/layout_results.rst`, and `doc/datasheet.rst` gives them as a datasheet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Centre frequency after trim, held across supply and temperature | at least 3.8874, at most 4.2966 | 3.8866 | MHz | ff temp=-20 vdd=1.62 | 3.8866 | 4.1899 | missed, pending |
 | -3 dB bandwidth after trim | at least 2.2 | 2.2992 | MHz | ss temp=85 vdd=1.62 | 2.2992 | 2.5175 | met |
-| Centre frequency before trim, at the nominal code, 27 C and 1.8 V; its spread over corners is reported | no limit | 4.0555 | MHz | tt temp=-20 vdd=1.62 | 3.2091 | 5.2483 | measured (reported) |
+| Centre frequency before trim, at the nominal code, 27 C and 1.8 V; its spread over corners is reported | no limit | 4.0555 | MHz | tt temp=-20 vdd=1.62 | 3.2091 | 5.2483 | measured (stretch) |
 | Image rejection, response at +4.092 MHz against -4.092 MHz, after trim, worst of the mismatch run | at least 30 | 44.033 | dB | ss sample 1 | 44.033 | 47.363 | met |
 | Image rejection, stretch goal | at least 35 | 44.033 | dB | ss sample 1 | 44.033 | 47.363 | met (stretch) |
 | Integrated differential output noise, 2.9 to 5.3 MHz, from .noise | at most 200 | 102.18 | uVrms | ff temp=85 | 82.448 | 102.18 | met |
@@ -32,7 +32,7 @@ The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a 
 | Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at every corner | at least 30 | 47.576 | dB | ff | 47.576 | 47.73 | met |
 | Phase margin of each common-mode feedback loop, with its node's real load | at least 45 | 67.374 | deg | ff temp=-20 vdd=1.98 | 67.374 | 72.745 | met |
 | Constant-gm bias start-up: time from the supply ramp's end until its current settles within 2 % | at most 20 | 2.1805 | us | ss temp=-20 vdd=1.62 | 0.68 | 2.1805 | met |
-| Verilog-A model against transistors on centre frequency, same corner (model) | at most 1.5 |  | % |  |  |  | not measured |
+| Verilog-A model against transistors on centre frequency, same corner (model) | at most 1.5 | 0.049645 | % | ss | 0.028193 | 0.049645 | met |
 | Two-tone IM3 as the im3 row, at both ends of the temperature range on every process corner, code held from the 27 C trim | at most -35 | -42.263 | dBc | ff temp=-20 vdd=1.62 | -62.633 | -42.263 | met |
 | Trimmed f0 of every mismatch sample at 27 C and 1.8 V, within 2.5 % of 4.092 MHz, so no sample runs out of trim range | at least 3.9897, at most 4.1943 | 4.01 | MHz | ss sample 2 | 4.01 | 4.1649 | met |
 | Centre frequency after trim in every mismatch sample, at both ends of the temperature range, low supply and the largest permitted load | at least 3.8874, at most 4.2966 | 3.8516 | MHz | ff cload=1.5p temp=-20 vdd=1.62 sample 11 | 3.8516 | 4.1319 | missed, pending |
@@ -65,6 +65,16 @@ The outputs are the last ladder node itself, so their load is part of C3. The tr
 
 At 27 C and 1.8 V the code starts at 13, the nominal code. f0 is measured from an AC sweep of the I output with a +f input, as the midpoint of the -3 dB edges, and the code nearest 4.092 MHz is kept. The benches find it by bisection, which gives the same code because f0 rises monotonically with the code. The code is then held across supply and temperature. The f0 at code 13 is the untrimmed f0.
 
+## Model and error budget
+
+`model/bakshift.va` is a Verilog-A model of the filter, three ladder nodes a path with the synthesis table's unit counts, a mismatch parameter for every transconductor and node capacitance, and front-end gain and phase imbalance. `make model` compiles it with OpenVAF. The model bench takes the unit's transconductance, output conductance and excess phase and every node's capacitance from block simulations of the trimmed filter at the run's corner, and row model_f0 compares the model's f0 with the transistors'. `model/error_budget.py` combines the filter's H_S and H_M with front-end imbalance:
+
+```
+python3 model/error_budget.py --gain-pct 0.5 --phase-deg 0.5 --no-filter     # irr_db = 45.97
+```
+
+`make datasheet` runs the review benches behind the datasheet (model, spread, budget, irr and codes at every corner), the 1,000-sample model record and the plots. `doc/datasheet.rst` holds the pin table, the trim procedure, the electrical characteristics and the main curves.
+
 ## Section1 layout
 
 The first I/Q section is drawn by `layout/section1.tcl` from the kit's Magic device generators, 403 by 238 um. The cross-coupling units of both paths alternate in one row with dummies at the ends, the input units alternate the same way, and each path's C1 array is common-centroid in a ring of dummies, with the Q half mirrored from the I half. `signoff/section1.toml` checks its DRC, LVS and extraction and judges it alone on its pole (row pole) and on the ratio of the pole's centre to its half bandwidth (row pole_ratio). Every row of `signoff/bakshift.toml` simulates the extracted section1, and `doc/layout_results.rst` sets those figures beside the schematic's. `make layout-png` draws `doc/section1_layout.png`.
@@ -73,10 +83,10 @@ The first I/Q section is drawn by `layout/section1.tcl` from the kit's Magic dev
 
 ## Set-up and use
 
-The project needs ngspice 45 with libngspice, Magic, Netgen and KLayout with the SKY130 kit in `PDK_ROOT`, Python 3 with NumPy and pytest, GNU make and the sign-off command `signoff`, which is installed on the design machines. Two commands do all the set-up on a fresh machine:
+The project needs ngspice 45 with libngspice, OpenVAF, Magic, Netgen and KLayout with the SKY130 kit in `PDK_ROOT`, Python 3 with NumPy and pytest, GNU make and the sign-off command `signoff`, which is installed on the design machines. The datasheet's plots also need matplotlib (`doc/requirements.txt`). Two commands do all the set-up on a fresh machine:
 
 ```
-make          # the trimmed filter at typical: f0, bandwidth, image rejection and power
+make          # the trimmed filter at typical: f0, bandwidth, image rejection, function, model and budget
 make check    # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
@@ -91,5 +101,6 @@ make check    # the measurement tests, then signoff run on every configuration i
 | layout | the Magic Tcl script of section1 and the script that renders its picture |
 | signoff | the sign-off configurations, the locked limits copies and the pending list |
 | review | the crossing corners of the review runs, which CI does not run |
-| tests | tests of the measurement code, its cases and the planted faults |
-| doc | design notes, the review table, review runs, design failures and the schematic against extracted table |
+| model | the Verilog-A model, the error budget, the budget sweep and the model record |
+| tests | tests of the measurement code, the model scripts and the error budget, and the planted faults |
+| doc | the datasheet and its plots and data, design notes, the review table, review runs, design failures and the schematic against extracted table |
