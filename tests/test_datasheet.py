@@ -39,20 +39,21 @@ def row(text, name):
     return next(line.strip() for line in text.splitlines() if line.strip().startswith(name + ","))
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_of_a_min_row_in_both_orders(tmp_path, order):
-    lines = ["irr,tt sample 1,44.1,dB,x", "irr,ss sample 2,39.5,dB,x", "irr,ff sample 1,47.0,dB,x"][::order]
-    output = tmp_path / "table.rst"
-    data.characteristics(table(tmp_path, lines), "test run", output)
-    assert row(output.read_text(), "irr").startswith('irr, at least 30, 39.5, "ss sample 2", 44.1, dB, met')
+# a lone minimum takes the lowest value, a window the value farther outside it
+WORST_CASES = [
+    (["irr,tt sample 1,44.1,dB,x", "irr,ss sample 2,39.5,dB,x", "irr,ff sample 1,47.0,dB,x"],
+     'irr, at least 30, 39.5, "ss sample 2", 44.1, dB, met'),
+    (["f0,tt temp=27 vdd=1.8,4.05,MHz,x", "f0,ss temp=85 vdd=1.62,3.90,MHz,x", "f0,ff temp=-20 vdd=1.98,4.31,MHz,x"],
+     'f0, 3.8874 to 4.2966, 4.31, "ff temp=-20 vdd=1.98", 4.05, MHz, unmet'),
+]
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_of_a_window_row_takes_the_farther_side(tmp_path, order):
-    lines = ["f0,tt temp=27 vdd=1.8,4.05,MHz,x", "f0,ss temp=85 vdd=1.62,3.90,MHz,x", "f0,ff temp=-20 vdd=1.98,4.31,MHz,x"][::order]
+@pytest.mark.parametrize("lines, expected", WORST_CASES)
+def test_worst_in_both_orders(tmp_path, order, lines, expected):
     output = tmp_path / "table.rst"
-    data.characteristics(table(tmp_path, lines), "test run", output)
-    assert row(output.read_text(), "f0").startswith('f0, 3.8874 to 4.2966, 4.31, "ff temp=-20 vdd=1.98", 4.05, MHz, unmet')
+    data.characteristics(table(tmp_path, lines[::order]), "test run", output)
+    assert row(output.read_text(), expected.split(",")[0]).startswith(expected)
 
 
 def test_a_row_with_no_values_is_open(tmp_path):
