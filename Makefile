@@ -77,7 +77,7 @@ review-crossings:
 	$(call crossing,xf_hot_rc,85,1.62)
 	$(call crossing,xf_hot,85,1.62)
 
-# MODEL RECORD AND DATASHEET, RECORDED IN doc/model_record.rst AND doc/datasheet.rst
+# MODEL RECORD AND DATASHEET, RECORDED IN doc/review_runs.rst AND doc/datasheet.rst
 # The spread runs take the code that the model run trimmed at each corner, and go on past a sample that
 # fails, because the record counts the pairs that it gets.
 REVIEW := build/review

@@ -63,38 +63,51 @@ class Blocks(Filter):
         self.sim.command("op")
         self.holds(HOLD)
 
-    def spot(self):
+    probes = ("vprobe",)
+
+    def at_if(self):
+        """One AC point at the IF; an operating point that falls back to a transient one fails it."""
         before = len(self.sim.log)
         self.sim.command(f"ac lin 1 {F_IF:g} {F_IF:g}")
         if any(FALLBACK in line for line in self.sim.log[before:]):
             raise BenchError("the operating point fell back to a transient one with the node holds in place")
-        return self.sim
+
+    def hold_probe_outputs(self):
+        """Every probe unit's outputs held at node 2's operating point."""
+        self.settle()
+        for side in "pn":
+            level = float(np.real(self.sim.vector(f"v({node_net(2, 'i', side)})"))[0])
+            for probe in self.probes:
+                self.sim.command(f"alter {probe}_out{side} dc={level:.6g}")
+
+    def transconductances(self):
+        """Y21 at the IF of every probe unit, which share one input source."""
+        sim = self.sim
+        sim.command("alter vprobe_inp acmag=0.5")
+        sim.command("alter vprobe_inn acmag=0.5")
+        sim.command("alter vprobe_inn acphase=180")
+        self.at_if()
+        values = [complex((sim.vector(f"i({probe}_outp)")[0] - sim.vector(f"i({probe}_outn)")[0]) / 2)
+                  for probe in self.probes]
+        sim.command("alter vprobe_inp acmag=0")
+        sim.command("alter vprobe_inn acmag=0")
+        return values
 
     def unit(self):
         """Y21 and Y22 of the probe unit at the IF, its outputs held at node 2's operating point."""
         sim = self.sim
-        self.settle()
-        for side in "pn":
-            level = float(np.real(sim.vector(f"v({node_net(2, 'i', side)})"))[0])
-            sim.command(f"alter vprobe_out{side} dc={level:.6g}")
-
-        sim.command("alter vprobe_inp acmag=0.5")
-        sim.command("alter vprobe_inn acmag=0.5")
-        sim.command("alter vprobe_inn acphase=180")
-        self.spot()
-        y21 = (sim.vector("i(vprobe_outp)")[0] - sim.vector("i(vprobe_outn)")[0]) / 2
-        sim.command("alter vprobe_inp acmag=0")
-        sim.command("alter vprobe_inn acmag=0")
+        self.hold_probe_outputs()
+        y21 = self.transconductances()[0]
 
         # current into the unit from the held outputs, per volt across them
         sim.command("alter vprobe_outp acmag=0.5")
         sim.command("alter vprobe_outn acmag=0.5")
         sim.command("alter vprobe_outn acphase=180")
-        self.spot()
+        self.at_if()
         y22 = -(sim.vector("i(vprobe_outp)")[0] - sim.vector("i(vprobe_outn)")[0]) / 2
         sim.command("alter vprobe_outp acmag=0")
         sim.command("alter vprobe_outn acmag=0")
-        return complex(y21), complex(y22)
+        return y21, complex(y22)
 
     def node(self, node, path):
         """Differential admittance of one node at the IF, every other node held."""
@@ -102,7 +115,7 @@ class Blocks(Filter):
         for side in "pn":
             sim.command(f"alter chold_{node}{path}{side} capacitance={OPEN:g}")
         sim.command(f"alter iinject_{node}{path} acmag=1")
-        self.spot()
+        self.at_if()
         voltage = sim.vector(f"v({node_net(node, path, 'p')})")[0] - sim.vector(f"v({node_net(node, path, 'n')})")[0]
         sim.command(f"alter iinject_{node}{path} acmag=0")
         for side in "pn":

@@ -7,7 +7,7 @@ import math
 from pathlib import Path
 
 from filter import F_IF, BenchError, condition, filter_fixture, report, run, top_lines
-from model import Blocks, block_lines, node_net
+from model import Blocks, block_lines
 
 FLOATING, GROUNDED = 22, 11      # node 1's squares a path
 ARRAY_OHMS = "1g"                # DC path for the floating arrays
@@ -34,28 +34,17 @@ def spread_lines():
 
 class Pairs(Blocks):
 
+    probes = ("vprobe", "vprobe2")
+
     def units(self):
         """Y21 of both probe units at the IF, outputs held at node 2's operating point."""
-        sim = self.sim
-        self.settle()
-        for side in "pn":
-            level = float(sim.vector(f"v({node_net(2, 'i', side)})").real[0])
-            for probe in ("vprobe", "vprobe2"):
-                sim.command(f"alter {probe}_out{side} dc={level:.6g}")
-        sim.command("alter vprobe_inp acmag=0.5")
-        sim.command("alter vprobe_inn acmag=0.5")
-        sim.command("alter vprobe_inn acphase=180")
-        self.spot()
-        values = [complex((sim.vector(f"i({probe}_outp)")[0] - sim.vector(f"i({probe}_outn)")[0]) / 2)
-                  for probe in ("vprobe", "vprobe2")]
-        sim.command("alter vprobe_inp acmag=0")
-        sim.command("alter vprobe_inn acmag=0")
-        return values
+        self.hold_probe_outputs()
+        return self.transconductances()
 
     def array(self, name):
         sim = self.sim
         sim.command(f"alter iinject_array{name} acmag=1")
-        self.spot()
+        self.at_if()
         voltage = complex(sim.vector(f"v(array{name}_p)")[0] - sim.vector(f"v(array{name}_n)")[0])
         sim.command(f"alter iinject_array{name} acmag=0")
         if voltage == 0:

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "cells"))
+from error_budget import imbalance  # noqa: E402
 from make_sections import SECTIONS  # noqa: E402
 from model import model_deck  # noqa: E402
 from ngspice import Ngspice  # noqa: E402
@@ -121,7 +122,7 @@ def main(review, output):
     sim = Ngspice()
     sim.command("set num_threads=1")
     sim.command(f"osdi {OSDI}")
-    eps, theta = GAIN_PCT / 200, math.radians(PHASE_DEG) / 2
+    eps, theta = imbalance(GAIN_PCT, PHASE_DEG)
 
     rows = []
     for corner in CORNERS:
