@@ -72,3 +72,8 @@ Model record held every plot
 ----------------------------
 
 The first model record loaded a fresh model deck for each of its 6,000 AC runs a corner in one ngspice run. ngspice keeps every analysis's plot until it is destroyed, so the process grew past 6 GB and slowed to a few runs a second by the third corner, while a whole sign-off ran beside it. It was stopped. The record now destroys the plots after each sample, and 6,000 runs take about 9 s in 40 MB.
+
+Verilog-A model not loaded in the benches
+-----------------------------------------
+
+The first model run stopped with "Unknown model type bakshift_model". signoff writes the compiled model into the run's ``.spiceinit`` and points ``SPICE_USERINIT_DIR`` at it, which the ngspice program reads, but the shared library that the benches drive reads a ``.spiceinit`` only from its working folder. The bench wrapper now sends the lines of that file as commands when it opens the library, so every bench gets the model and the run's options, and it fails when the variable names a folder without the file.
