@@ -16,7 +16,7 @@ Bakshift is a third-order Butterworth complex (polyphase) Gm-C bandpass filter f
 
 ## Results
 
-The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a clean clone of commit 2baa4a9, with an empty HOME, which took about 34 minutes on 8 cores. A second clean clone of commit 5160a93, which changes a table test only, gave the same tables in 26 minutes. Every row of the whole filter simulates section1 drawn and extracted (capacitance only), with the other blocks as schematics with estimated wire loads. The model row compares the Verilog-A model, with its parameters from block simulations at the same corner, against the same transistors. The status words are shortened from the command's, which adds "on the schematic" in this configuration because those other blocks are schematics. `signoff run signoff/bakshift.toml` ended in SIGNOFF OPEN: the rows f0, f0_mismatch and cmfb_gain miss and are listed in `signoff/pending` with their reasons, and its three planted faults were caught (the model fault by model_f0 at 5.47 to 5.49 %). `signoff run signoff/section1.toml` ended in SIGNOFF PASS, with its layout fault caught. The schematic figures beside these are in `doc/layout_results.rst`, and `doc/datasheet.rst` gives them as a datasheet.
+The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a clean clone of commit 2baa4a9, with an empty HOME, which took about 34 minutes on 8 cores. Clean clones of commit 5160a93 (a table test merged) and e545a74 (bench helpers shared, figures unchanged) gave the same tables in 26 and 35 minutes. Every row of the whole filter simulates section1 drawn and extracted (capacitance only), with the other blocks as schematics with estimated wire loads. The model row compares the Verilog-A model, with its parameters from block simulations at the same corner, against the same transistors. The status words are shortened from the command's, which adds "on the schematic" in this configuration because those other blocks are schematics. `signoff run signoff/bakshift.toml` ended in SIGNOFF OPEN: the rows f0, f0_mismatch and cmfb_gain miss and are listed in `signoff/pending` with their reasons, and its three planted faults were caught (the model fault by model_f0 at 5.47 to 5.49 %). `signoff run signoff/section1.toml` ended in SIGNOFF PASS, with its layout fault caught. The schematic figures beside these are in `doc/layout_results.rst`, and `doc/datasheet.rst` gives them as a datasheet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
