@@ -4,7 +4,7 @@ CONFIG := signoff/bakshift.toml
 SIGNOFF := signoff
 PYTHON := python3
 
-.PHONY: typical test check sections review review-model review-budget review-spread review-irr datasheet review-codes review-unit review-drift review-headroom review-cpu review-redraw
+.PHONY: typical test check sections review review-model review-budget review-spread review-irr datasheet review-codes review-unit review-drift review-chain review-headroom review-cpu review-redraw
 
 # TRIMMED FILTER AT TYPICAL
 typical: sections layout model
@@ -36,7 +36,7 @@ check: sections layout model test
 	done; exit $$status
 
 # REVIEW RUNS, RECORDED IN doc/review_runs.rst
-review: review-codes review-unit review-drift review-headroom review-cpu review-redraw review-crossings
+review: review-codes review-unit review-drift review-chain review-headroom review-cpu review-redraw review-crossings
 
 review-codes:
 	$(SIGNOFF) sim $(CONFIG) codes
@@ -48,6 +48,13 @@ review-drift:
 	$(SIGNOFF) sim $(CONFIG) drift --corner tt --samples 0 -j 3 --out build/review/drift_tt
 	$(SIGNOFF) sim $(CONFIG) drift --corner ss --samples 0 -j 3 --out build/review/drift_ss
 	$(SIGNOFF) sim $(CONFIG) drift --corner ff --samples 0 -j 3 --out build/review/drift_ff
+# Mirror currents at 1.62, 1.8 and 1.98 V, at the code that each corner's drift run trimmed to
+drift_code = $$(sed -n 's/^code = //p' build/review/drift_$(1)/spec/drift/$(1)/command.log)
+review-chain: review-drift
+	for corner in tt ss ff; do \
+		code=$(call drift_code,$$corner); \
+		$(SIGNOFF) sim $(CONFIG) chain --corner $$corner --at temp=27 --at code=$${code:?no trim code} --out build/review/chain_$$corner || exit 1; \
+	done
 review-headroom:
 	$(SIGNOFF) sim $(CONFIG) headroom --corner ss --at code=31 --out build/headroom_ss
 	$(SIGNOFF) sim $(CONFIG) headroom --corner ff --at code=0 --out build/headroom_ff

@@ -136,7 +136,7 @@ def top_lines(open_loops=(), iref_meter=False):
 
     The bench's nets carry the top's port names, with vss as ground. Each common-mode loop in open_loops,
     named by node and path as in "2q", is opened at a Tian probe (the amplifier drives the probe and the
-    load gates sit behind it), and iref_meter puts an ammeter between the reference and the trim.
+    load gates sit behind it), and iref_meter puts an ammeter in the base reference current between the bias and the trim.
     """
     lines, inside = [], False
     for line in spice_lines(TOP.read_text()):
@@ -155,8 +155,8 @@ def top_lines(open_loops=(), iref_meter=False):
         lines[hits[0]] = f" {lines[hits[0]]} ".replace(old, new).strip()
 
     if iref_meter:
-        edit(" xbias iref ", " xbias iref_bias ")
-        lines.append("vsense iref_bias iref dc 0")
+        edit(" xbias iref_base ", " xbias iref_bias ")
+        lines.append("vsense iref_bias iref_base dc 0")
     for loop in open_loops:
         edit(f" cm{loop} cm{loop} ", f" cm{loop} cm{loop}_load ")
         lines += [f"vprobe{loop} cm{loop} cm{loop}_load dc 0 ac 0", f"iprobe{loop} 0 cm{loop} dc 0 ac 0"]

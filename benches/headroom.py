@@ -10,8 +10,8 @@ from filter import SECTIONS, BenchError, TOP, Filter, condition, filter_fixture,
 
 MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
 
-# Switches run in triode, and start-up devices are off or in triode once the reference is up.
-NOT_SATURATED = re.compile(r"^xtrim\.(xs\d|xsbase|xkick|xkickup\d|xdetect)\.|^xbias\.(xstart|xsense|xsup)\.")
+# Bit switches carry no current, and start-up devices are off or in triode once the reference is up.
+NOT_SATURATED = re.compile(r"^xtrim\.(xs\d|xo\d|xkick|xkickup\d|xdetect)\.|^xbias\.(xstart|xsense|xsup)\.")
 OFF_AMPS = 1e-9
 RAMP = 1e-6
 STOP = 10e-6

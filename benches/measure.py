@@ -167,6 +167,14 @@ def image_rejection_db(wanted, image):
     return float(rejection) if rejection.ndim == 0 else rejection
 
 
+def relative_change_pct(value, reference):
+    """value against a positive reference, in %."""
+    value, reference = _scalar("value", value), _scalar("reference", reference)
+    if not reference > 0:
+        raise MeasureError(f"reference {reference:g} is not positive")
+    return 100.0 * (value / reference - 1.0)
+
+
 def worst(values, sense):
     """Lowest value for sense 'min', highest for sense 'max'."""
     values = _vector("values", values)

@@ -24,8 +24,8 @@ def fixture():
     lines = supply_lines() + [
         "",
         "* REFERENCE AND TRIM",
-        "xbias iref vcm vdd 0 bias",
-        "xtrim iref t0 t1 t2 t3 t4 vbn vbp vdd 0 trim",
+        "xbias iref_base iref_code vcm vdd 0 bias",
+        "xtrim iref_base iref_code t0 t1 t2 t3 t4 vbn vbp vdd 0 trim",
         "",
         "* SECTION",
         "xs1 iin_p iin_n qin_p qin_n n2i_p n2i_n n2q_p n2q_n n1i_p n1i_n n1q_p n1q_n",

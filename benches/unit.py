@@ -23,8 +23,8 @@ def fixture(point):
     lines = [
         "vsupply vdd 0 dc 1.8",
         "vunit vdd vdd_unit dc 0",
-        "xbias iref vcm vdd 0 bias",
-        "xtrim iref t0 t1 t2 t3 t4 vbn vbp vdd 0 trim",
+        "xbias iref_base iref_code vcm vdd 0 bias",
+        "xtrim iref_base iref_code t0 t1 t2 t3 t4 vbn vbp vdd 0 trim",
         "xunit inp inn outp outn vbn vbp vcmfb vdd_unit 0 gm_unit",
         "vop outp vcm dc 0",
         "von outn vcm dc 0",

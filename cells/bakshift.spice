@@ -2,8 +2,8 @@
 .subckt bakshift iin_p iin_n qin_p qin_n iout_p iout_n qout_p qout_n t0 t1 t2 t3 t4 vcm vdd vss
 
 * REFERENCE AND TRIM
-xbias iref vcm vdd vss bias
-xtrim iref t0 t1 t2 t3 t4 vbn vbp vdd vss trim
+xbias iref_base iref_code vcm vdd vss bias
+xtrim iref_base iref_code t0 t1 t2 t3 t4 vbn vbp vdd vss trim
 * estimated routing of the bias lines across the three sections
 cwbn vbn vss 300f
 cwbp vbp vss 300f

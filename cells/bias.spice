@@ -1,20 +1,31 @@
-* Bakshift bias: temperature-shaped reference current and common-mode voltage
-.subckt bias iref vcm vdd vss
+* Bakshift bias: temperature-shaped reference currents and common-mode voltage
+.subckt bias iref_base iref_code vcm vdd vss
 
 * CORE
 * beta multiplier in moderate inversion, about 2 uA, close to PTAT over R
-xpc1 n1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l=4 for output resistance
-xpc2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Both sides are cascoded, so no core device sees vdd: xrpc drops about 0.3 V to bias the PMOS
+* cascodes, and xrcas lifts n1c the same for the NMOS ones. Without them the core moved 1.1 % over
+* 1.62 to 1.98 V, mostly from xnc2's drain riding on pg.
+xpc1 p1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt leaves the cascodes room at 1.62 V
+xpc2 p2 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpc1c n1c pgc p1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpc2c pg pgc p2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* about 150 kOhm each
+xrpc0 pg rpc1 vss sky130_fd_pr__res_high_po w=0.35 l=75
+xrpc1 rpc1 pgc vss sky130_fd_pr__res_high_po w=0.35 l=75
+xrcas0 n1c rcas1 vss sky130_fd_pr__res_high_po w=0.35 l=75
+xrcas1 rcas1 n1 vss sky130_fd_pr__res_high_po w=0.35 l=75
 xnc1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 2.5 keeps the pair near weak inversion
+xnc2c pgc n1c d2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * eight times the diode, about 75 mV across the resistor
-xnc2_0 pg n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnc2_1 pg n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnc2_2 pg n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnc2_3 pg n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnc2_4 pg n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnc2_5 pg n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnc2_6 pg n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnc2_7 pg n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnc2_0 d2 n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnc2_1 d2 n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnc2_2 d2 n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnc2_3 d2 n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnc2_4 d2 n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnc2_5 d2 n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnc2_6 d2 n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnc2_7 d2 n1 s2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * about 38 kOhm
 xrp0 s2 rp1 vss sky130_fd_pr__res_high_po w=1 l=38
 xrp1 rp1 rp2 vss sky130_fd_pr__res_high_po w=1 l=38
@@ -27,23 +38,20 @@ xsup su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58
 xsense su n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the core diode
 xstart pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only has to pull pg below the PMOS threshold
 
-* OUTPUT AND TEMPERATURE SHAPING
-* Two core copies source about 4 uA into the trim input diode and xrc bleeds its VGS/R back to vss.
-* The bleed falls with temperature, so iref rises faster than PTAT, which the unit gm needs to stay flat.
-* The bleed uses the trim diode directly to save a mirror, so iref is defined only with the trim attached.
-xpa0 iref pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa1 iref pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* about 510 kOhm, sets the bleed share and so the temperature slope
-xrc0 iref rc1 vss sky130_fd_pr__res_high_po w=0.35 l=126
-xrc1 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.35 l=126
-xrc2 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.35 l=126
-xrc3 rc3 vss vss sky130_fd_pr__res_high_po w=0.35 l=126
+* TRIM REFERENCES
+* two core copies each, cascoded from n1c because the trim's reference diodes follow vdd
+xsb0 sb n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsb1 sb n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsbc iref_base n1c sb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsc0 sc n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsc1 sc n1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xscc iref_code n1c sc vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * COMMON-MODE REPLICA
 * Two core copies, about 4 uA, a little below half the top-code unit tail current.
 * The PTAT drop across xrt stands for the tail VDSat plus 50 mV, which also grows with temperature.
-xpr0 vcm pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpr1 vcm pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpr0 vcm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpr1 vcm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnr vcm vcm rs vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm_unit input device
 xrr rs rt vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ gm_unit degeneration
 * about 76 kOhm

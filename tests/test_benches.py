@@ -145,9 +145,9 @@ def test_top_lines_refuses_a_loop_that_is_not_there():
 
 def test_top_lines_puts_the_ammeter_between_reference_and_trim():
     lines = bench.top_lines(iref_meter=True)
-    assert "xbias iref_bias vcm vdd 0 bias" in lines
-    assert "vsense iref_bias iref dc 0" in lines
-    assert any(line.startswith("xtrim iref ") for line in lines)
+    assert "xbias iref_bias iref_code vcm vdd 0 bias" in lines
+    assert "vsense iref_bias iref_base dc 0" in lines
+    assert any(line.startswith("xtrim iref_base iref_code ") for line in lines)
 
 
 # SECTION1 BENCH

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from measure import (MeasureError, NotSettled, f0_bw, peak_frequency, im3_dbc, image_rejection_db,
+from measure import (MeasureError, NotSettled, relative_change_pct, f0_bw, peak_frequency, im3_dbc, image_rejection_db,
                      integrated_noise, phase_margin, read_table, settle_time,
                      tian_loop_gain, tone_amplitudes, worst)
 
@@ -423,3 +423,22 @@ def test_bad_input_raises(name):
 def test_errors_are_value_errors():
     assert issubclass(MeasureError, ValueError)
     assert issubclass(NotSettled, MeasureError)
+
+
+# RELATIVE CHANGE
+
+def test_relative_change_known_answer():
+    assert relative_change_pct(0.99e-6, 1.0e-6) == pytest.approx(-1.0)
+    assert relative_change_pct(2.0, 1.0) == pytest.approx(100.0)
+
+
+def test_relative_change_is_against_the_reference_not_the_value():
+    assert relative_change_pct(1.0, 2.0) == pytest.approx(-50.0)
+    assert relative_change_pct(2.0, 1.0) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("value, reference", [(1.0, 0.0), (1.0, -1.0), (None, 1.0), (1.0, None), ("1", 1.0),
+                                              (float("nan"), 1.0), (1.0, float("inf"))])
+def test_relative_change_refuses_a_bad_input(value, reference):
+    with pytest.raises(MeasureError):
+        relative_change_pct(value, reference)
