@@ -9,7 +9,7 @@ from pathlib import Path
 from filter import F_IF, BenchError, condition, filter_fixture, report, run, top_lines
 from model import Blocks, block_lines
 
-FLOATING, GROUNDED = 22, 11      # node 1's squares a path
+FLOATING, GROUNDED = 22, 10      # node 1's squares a path
 ARRAY_OHMS = "1g"                # DC path for the floating arrays
 
 

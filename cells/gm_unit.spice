@@ -16,13 +16,14 @@ xr2 s2 tail vss sky130_fd_pr__res_high_po w=0.35 l=2.6
 xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * LOADS
-* trim-tracking share, three quarters of the half-tail current; W=6 keeps VDSat near 0.3 V, so the
-* loads stay saturated at 85 C and 1.62 V with vcm at its hot value
-xm4 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm5 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* common-mode share, steered by the node's CMFB amplifier
-* W/L of 4 lifts vcmfb to about 0.5 V at ss for the CMFB input pair, and the small gate area
-* keeps the pole of the shared vcmfb line above the common-mode loop crossover
-xm6 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm7 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Five eighths of the half-tail current, on vbp. W=20 keeps VDSat near 0.17 V at the top code and about
+* 190 mV clear of triode at ff 85 C 1.62 V, where a W=6 load had 50 mV and its output conductance held
+* the common-mode loop gain near 11 dB.
+xm4 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm5 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Three eighths on the node's vcmfb line. The larger share raises the loop gain, and W=3 keeps the
+* density of the CMFB diodes, so vcmfb leaves the CMFB input pair its headroom. L=0.5 keeps the gate
+* area small for the pole of the shared vcmfb line.
+xm6 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm7 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends gm_unit

@@ -11,15 +11,15 @@ UNIT_WIRE_FF = 1            # estimated drain wiring of one unit, on each output
 CMFB_LINE_FF = 100          # estimated routing load of a vcmfb line across the section
 
 # Section1 is drawn, so its extracted netlist carries the real wiring and LVS refuses ideal capacitors.
-# Its drawn wiring adds about 0.5 pF to node 1, so it has one square of each kind fewer than its
-# 24 floating and 12 grounded before the layout, and its schematic alone sits about 8 % high in f0.
+# Its drawn wiring adds about 0.6 pF to node 1, so it has 22 floating and 10 grounded squares against
+# 24 and 12 before the layout, and its schematic alone sits about 8 % high in f0.
 DRAWN = {1}
 
 # NODES
 # Each transconductor is (units, input node, sign); the sign is that of the current into the node for a
 # positive differential input. The cross-coupling units take the other path's own node.
 SECTIONS = {
-    1: {"ladder": [(4, "in", +1), (4, "1", -1), (4, "2", -1)], "cross": 13, "floating": 22, "grounded": 11},
+    1: {"ladder": [(4, "in", +1), (4, "1", -1), (4, "2", -1)], "cross": 13, "floating": 22, "grounded": 10},
     2: {"ladder": [(4, "1", +1), (4, "3", -1)], "cross": 26, "floating": 53, "grounded": 15},
     3: {"ladder": [(4, "2", +1), (4, "3", -1)], "cross": 13, "floating": 22, "grounded": 12},
 }

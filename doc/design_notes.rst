@@ -6,14 +6,14 @@ These notes describe the first transistor-level Bakshift filter and where it dep
 Transconductor unit
 -------------------
 
-The unit is a source-degenerated NMOS pair (W=1 L=1.5, 3.3 kOhm poly per side) on a W=8 L=4 tail, with split PMOS loads. Three quarters of the load current comes from W=6 L=4 devices on vbp, which the trim sets in proportion to the tail, and one quarter from W=2 L=0.5 devices on the node's vcmfb line. The tail and the loads are wide for their current so that both stay saturated at code 31 with vcm at its cold and hot values. The pair runs near gm/ID of 9, where the unit's excess phase at 5 MHz stays between -0.16 and -0.38 degrees and its two-tone IM3 at 25 mV per tone is -45 to -64 dBc over the codes and corners.
+The unit is a source-degenerated NMOS pair (W=1 L=1.5, 3.3 kOhm poly per side) on a W=8 L=4 tail, with split PMOS loads. Five eighths of the load current comes from W=20 L=4 devices on vbp, which the trim sets in proportion to the tail, and three eighths from W=3 L=0.5 devices on the node's vcmfb line. The tail and the loads are wide for their current so that both stay saturated at code 31 with vcm at its cold and hot values. The loads are wide and the vcmfb share is large for the common-mode loop gain at ff 85 C 1.62 V and code 31. With W=6 loads and a quarter share, the loads sat about 50 mV from triode there, and their output conductance held the loop gain near 11 dB. The pair runs near gm/ID of 9, where the unit's excess phase at 5 MHz stays between -0.16 and -0.38 degrees and its two-tone IM3 at 25 mV per tone is -45 to -64 dBc over the codes and corners.
 
 We accepted a lower tracking slope than the plan's budget of S of at least 0.6. S is 0.43 to 0.66 over the codes and corners, so the trim needs a wider current range. The LSB is therefore 8.6 % of the code-0 current instead of 5 %, and the largest f0 step is about 5 % at code 0, against the plan's 3.2 %. The steps fall to 1 % at the top codes. The trim_reach row and the trim-code sweep check that every part still lands within 2.5 % of 4.092 MHz.
 
 Common-mode feedback
 --------------------
 
-Each node and path has its own amplifier. Two 520 kOhm poly resistors, each bypassed by 100 fF, sense the output common mode. An NMOS pair compares it with vcm and drives six W=2 L=0.5 diodes, so that each unit's vcmfb device mirrors exactly one eighth of its tail current at balance. A rise of the output common mode raises vcmfb and cuts the PMOS share.
+Each node and path has its own amplifier. Two 520 kOhm poly resistors, each bypassed by 100 fF, sense the output common mode. An NMOS pair compares it with vcm and drives four W=3 L=0.5 diodes, so that each unit's vcmfb device mirrors exactly 3/16 of its tail current at balance. A rise of the output common mode raises vcmfb and cuts the PMOS share.
 
 The amplifier's tail is copied from vbn through a second mirror, at 1.5 times the unit tail current. It tracks the trim code, so the balance holds at every code. The plan's port list gives the amplifier a separate bias input from the reference. We dropped it because a tail on a fixed current leaves the loop unbalanced at one end of the trim range, and a tail sitting directly on vbn needs about 220 mV at ss and code 31.
 
@@ -22,7 +22,7 @@ Bias and trim
 
 The reference is a beta multiplier near weak inversion with a resistor of about 33 kOhm and a start-up circuit. Two copies of its current feed the trim's input diode, and a 510 kOhm resistor bleeds that diode's VGS/R back to ground. The bleed falls with temperature, so the net reference current rises faster than PTAT, which the unit's gm needs to stay flat. The NMOS replica for vcm stacks the unit's input device and degeneration on a PTAT drop that stands in for the tail VDSat plus 50 mV.
 
-The trim is a binary-weighted NMOS array of W=4 L=8 units with drain switches, a base of 23 units and 2 units per LSB. It sinks its current from eight copies of the unit load, which set vbp, and eight more copies source three unit tail currents into three copies of the unit tail, which set vbn. A start-up assist pulls vbp down until vbn is up, because the array alone slews the 40 pF line too slowly. Its detect device is wide enough to hold the assist off at code 0 at ff -20 C 1.98 V, where vbn is lowest, and the row startup_assist_off checks the current it leaves after each supply ramp.
+The trim is a binary-weighted NMOS array of W=4 L=8 units with drain switches, a base of 23 units and 2 units per LSB. It sinks its current from eight W=24 L=4 PMOS diodes, which set vbp, and eight more of the same source three unit tail currents into three copies of the unit tail, which set vbn. Each of them carries 3/8 of the unit tail current against 5/16 in the W=20 unit load, so they are 6/5 of the load's width. A start-up assist pulls vbp down until vbn is up, because the array alone slews the line, about 135 pF, too slowly. Its detect device is wide enough to hold the assist off at code 0 at ff -20 C 1.98 V, where vbn is lowest, and the row startup_assist_off checks the current it leaves after each supply ramp.
 
 The supply sensitivity misses its development target. The unit's u at code 13 moves by -1.4 % and +1.2 % between 1.62 and 1.98 V at 27 C, against a target of 0.5 %. The tail current moves about 2.6 %, from the core, the bleed and the trim array's drains riding on vbp. Cascodes do not fit at 1.62 V at ss -20 C, where vbp is only about 0.3 V. It shows in the f0 row as part of the drift at a held code.
 
@@ -33,21 +33,21 @@ A second review of these changes worked the trim through mismatch and combined d
 
 - The bias, trim input and mirror chain is shared by all 160 units, so its mismatch moves every unit together. At ss about 6 in 16 samples still sit below 4.092 MHz at code 31, and the lowest lands 1.9 % short.
 - Temperature and supply drift add at a held code. At ss 85 C 1.62 V the drift is about -4 %, and at ff -20 C 1.62 V about -3.7 %, against the 2.0 % budget. With the landing error of a sample at the end of the range, f0 falls just under 3.8874 MHz, and the bandwidth under 2.2 MHz follows it.
-- At code 31 at ff 85 C 1.62 V the common-mode loops keep their margin but their low-frequency gain falls to 12 to 14 dB, because the unit loads sit near the edge of saturation. A fast part does not use code 31.
+- At code 31 at ff 85 C 1.62 V the low-frequency gain of the common-mode loops of nodes 1 and 3 is only just above 20 dB. Besides the loads, the unit tails are within about 55 mV of triode there, and their conductance reaches the node through the units that the node drives. A fast part does not use code 31.
 
 These are listed in the pending file with their figures. The fixes named for them are a lower supply sensitivity of the reference and trim chain, larger devices in that chain, and a trim range that reaches further at the top.
 
 Drawn section1
 --------------
 
-Section1 is drawn by ``layout/section1.tcl`` from the kit's Magic device generators and built by ``make layout`` into ``build/layout/section1.gds``. It measures 403 by 238 um.
+Section1 is drawn by ``layout/section1.tcl`` from the kit's Magic device generators and built by ``make layout`` into ``build/layout/section1.gds``. It measures 403 by 268 um.
 
 - The unit rows run across the top. The cross-coupling units of both paths alternate in one row of 26 with dummy units at the ends. The input units alternate in the middle of the second row, with the g1 and g2 units split evenly to both sides and dummies at the ends. An even alternation makes the mirror image of every I unit its Q twin.
 - The I parts lie on the left and the Q parts are mirrored on the right. Each path's C1 array is 6 by 8 squares in a ring of shorted dummies, rows ordered p-vss, p-n, n-p, n-vss, n-vss, n-p, p-n, p-vss, and the Q array is the mirror of the I array. The floating capacitor is two anti-parallel halves.
 - The two CMFB amplifiers are one cell placed mirrored. Each 560 um sense resistor is 16 segments of 35 um in series.
-- Node 1 buses run the full row length between vss shields, so I and Q see the same neighbours. The extracted node 1 nets carry 798 to 800 fF each, within 1 fF of each other.
+- Node 1 buses run the full row length between vss shields, so I and Q see the same neighbours. The extracted node 1 nets carry 965 to 967 fF each, within 3 fF of each other. The W=20 unit loads add about 170 fF a net over the W=6 loads, mostly to vdd, vbp and the partner net.
 
-The drawn wiring adds about 0.5 pF to node 1, so section1 has 22 floating and 11 grounded squares a path, four fewer than before the layout (see the design failures). ``signoff run signoff/section1.toml`` checks DRC, LVS and extraction, and the rows pole and pole_ratio on section1 alone. The filter's rows take the extracted section1, and ``doc/layout_results.rst`` compares them with the schematic.
+The drawn wiring adds about 0.6 pF to node 1, so section1 has 22 floating and 10 grounded squares a path, six fewer than before the layout (see the design failures). The second grounded spare a side takes back the 0.1 pF of differential capacitance that the wide loads add. With the wide loads and the larger vcmfb share, the row pole_ratio misses at ss by 0.02 % (2.9463 against at least 2.947). The W=3 L=0.5 vcmfb devices carry half as much current again as before, and their output conductance adds to the loss of node 1. A longer device would cut that loss, but it lowers vcmfb, which the CMFB input pair needs, and the phase margin of the common-mode loops. ``signoff run signoff/section1.toml`` checks DRC, LVS and extraction, and the rows pole and pole_ratio on section1 alone. The filter's rows take the extracted section1, and ``doc/layout_results.rst`` compares them with the schematic.
 
 With the extracted section1 the row f0 itself misses, by 0.02 % at ff -20 C 1.62 V (3.8866 MHz). It is the drift of the attempts below on a fast part that lands 1.4 % low at code 3. No new attempt was made on it in this work.
 

@@ -103,13 +103,13 @@ proc tie {device pin} {
 # Met3 tracks run in channels between the device rows. Supply and bias tracks span the full pitch, so
 # abutting units join them.
 set unit_pitch 13.0
-set unit_height 37.7
+set unit_height 52.7
 set unit_tracks {
     under_tail {vss 0.4 tail 1.2}
     over_tail {vbn 12.2 s1 13.0 s2 13.0 outn 13.8 outp 13.8 vss 14.6}
     over_inputs {vss 18.4 inp 19.2 inn 19.2 outn 20.0 outp 20.0 vdd 20.8}
-    over_loads {vbp 29.9 outn 30.7 outp 30.7 vdd 31.5}
-    over_steering {vcmfb 36.5 vdd 37.3}
+    over_loads {vbp 43.9 outn 44.7 outp 44.7 vdd 45.5}
+    over_steering {vcmfb 51.5 vdd 52.3}
 }
 set unit_spans {
     vss {-6.5 6.5} vdd {-6.5 6.5} vbn {-6.5 6.5} vbp {-6.5 6.5}
@@ -129,11 +129,11 @@ proc gm_cell {name dummy} {
     set r2 [resistor 2.6 4.3 6.84]
     set m1 [mos n 1 1.5 -2.2 16.54]
     set m2 [mos n 1 1.5 2.2 16.54]
-    set m4 [mos p 6 4 -3.3 25.52]
-    set m5 [mos p 6 4 3.3 25.52]
-    set m6 [mos p 2 0.5 -2.0 34.02]
-    set m7 [mos p 2 0.5 2.0 34.02]
-    rect nwell -6.5 21.6 6.5 35.94
+    set m4 [mos p 20 4 -3.3 32.52]
+    set m5 [mos p 20 4 3.3 32.52]
+    set m6 [mos p 3 0.5 -2.0 48.52]
+    set m7 [mos p 3 0.5 2.0 48.52]
+    rect nwell -6.5 21.6 6.5 50.94
 
     # TERMINALS
     foreach {device pin channel net} {
@@ -292,9 +292,8 @@ proc cmfb_cell {name} {
     # Mirror and vcmfb diodes alternate, so the two sides see the same gradient.
     set x 1.0
     foreach {device w l gate right} {
-        m4a 2 0.5 mirror mirror  m5a 2 0.5 vcmfb vcmfb  m4b 2 0.5 mirror mirror  m5b 2 0.5 vcmfb vcmfb
-        m4c 2 0.5 mirror mirror  m5c 2 0.5 vcmfb vcmfb  m4d 2 0.5 mirror mirror  m5d 2 0.5 vcmfb vcmfb
-        m4e 2 0.5 mirror mirror  m5e 2 0.5 vcmfb vcmfb  m4f 2 0.5 mirror mirror  m5f 2 0.5 vcmfb vcmfb
+        m4a 3 0.5 mirror mirror  m5a 3 0.5 vcmfb vcmfb  m4b 3 0.5 mirror mirror  m5b 3 0.5 vcmfb vcmfb
+        m4c 3 0.5 mirror mirror  m5c 3 0.5 vcmfb vcmfb  m4d 3 0.5 mirror mirror  m5d 3 0.5 vcmfb vcmfb
         m11a 4 1 biasp biasp  m11b 4 1 biasp biasp  m12 4 1 biasp biasn_2
     } {
         set half [expr {$l / 2.0 + 0.98}]
@@ -326,10 +325,11 @@ set cap_columns 8
 set cap_rows 10
 set cap_height 121.0
 set cap_plates {{} {p vss} {p n} {n p} {n vss} {n vss} {n p} {p n} {p vss} {}}
-# One square of each kind is a shorted spare, which takes back the 0.5 pF that the wiring adds to node 1.
-# A single spare must move its kind's centroid; these keep the p and n halves within 0.4 of a pitch.
-# Spares by row and column: p-vss, n-vss, p-n and n-p.
-set cap_spares {{8 4} {4 3} {2 3} {6 4}}
+# Shorted spares take back the wiring on node 1, one square of each floating kind for the 0.5 pF of the
+# buses and one more grounded square a side for the 0.1 pF of the wide unit loads. A single spare moves
+# its kind's centroid by up to 0.4 of a pitch, and the grounded pairs keep theirs in place.
+# Spares by row and column: p-vss, p-vss, n-vss, n-vss, p-n and n-p.
+set cap_spares {{8 4} {1 3} {4 3} {5 4} {2 3} {6 4}}
 set cap_buses {vss 0.4 p 1.2 n 2.0}
 set cap_collectors {p -1.4 n -4.8}
 set top_strip -0.73 ;# centre of the top plate's met4 strip
