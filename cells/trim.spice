@@ -6,10 +6,10 @@
 * device at the same drain voltage as every DAC unit, so the copies do not follow vdd.
 * xrblb bleeds VSG/R from the diode. The bleed falls with temperature, so the base current rises a
 * little faster than the PTAT sink, which the unit gm needs at the low codes.
-xrblb vdd pb vss sky130_fd_pr__res_high_po w=0.35 l=1100
+xrblb vdd pb vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrb0 xb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ ten DAC units; lvt for room at 1.62 V, where a standard PMOS needs 1.24 V cold
 xrbc pb vcb xb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrxb pb vcb vss sky130_fd_pr__res_high_po w=0.35 l=60 $ about 0.2 V, the mirror drain's room
+xrxb pb vcb vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 0.2 V, the mirror drain's room
 vbase vcb iref_base dc 0
 
 * CODE REFERENCE
@@ -18,7 +18,7 @@ vbase vcb iref_base dc 0
 xrblc vdd pc vss sky130_fd_pr__res_high_po w=0.35 l=460
 xrc0 xc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=8 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ seven DAC units
 xrcc pc vcc xc vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
-xrxc pc vcc vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrxc pc vcc vss sky130_fd_pr__res_high_po w=0.35 l=40
 vcode vcc iref_code dc 0
 
 * BASE BRANCH

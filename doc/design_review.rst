@@ -358,3 +358,103 @@ The plan for the behavioural model, its bench, the error budget and the model re
      - Caught at every corner.
 
 The reviewer did not check real Cgd and excess-phase values, OSDI parameter changes by ``alter``, or the bench's run time. The model bench takes about 45 s a corner.
+
+Review of the drawn filter and of the f0 revision
+-------------------------------------------------
+
+The drawn filter was read as a design review (G1 to G4), one fresh review worked the plan of the f0 revision by arithmetic on the codes, drift and headroom runs (F1 to F5), and one fresh review worked the reference and trim cells of the revision in small decks of the bias, the trim and one unit at every corner, with mismatch samples (P1 to P5). Figures name their run in ``doc/review_runs.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 27 17 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - G1
+     - Row f0 missed: 3.8866 MHz at ff -20 C 1.62 V with the extracted section1. A fast part landed 1.4 % low at code 3 and the held drift at low supply and cold took 3.6 % more.
+     - blocker
+     - Reference and trim chain redesigned (cascoded core and sinks, PMOS DAC into the tail diode, base and code currents of two temperature slopes, re-centred range).
+     - row f0; ``make review-drift``
+     - See the README results of the clean-clone run. At ff the held drift is now positive cold (+0.4 to +1.1 % at code 1).
+   * - G2
+     - The common-mode loop gain fell lower at crossings of the ranges than at the corners.
+     - major
+     - Wider unit loads on a 5/8 share and a 3/8 vcmfb share with the CMFB diodes to match.
+     - row cmfb_gain at both temperature ends and supplies; crossing runs not repeated
+     - See the README results. The crossing runs were not repeated on the new cells (listed in the pending file).
+   * - G3
+     - CI took 34 to 35 minutes on 8 cores on a clean clone.
+     - minor
+     - Time per bench measured (function 129 s, im3 87 s, bias_startup 55 s a point on one core). No run was shortened in this revision.
+     - clean-clone ``.ci/run`` time
+     - Not fixed, listed in the pending file.
+   * - G4
+     - Node 1 carries about 0.8 pF of wiring a side that does not follow the MIM corner.
+     - minor
+     - Kept. The wider loads add about 0.17 pF a net, taken back by one grounded square a side.
+     - ``doc/layout_results.rst``
+     - Extracted node 1 nets 965 to 967 fF.
+   * - F1
+     - A base of 33 units leaves ss at code 31 near 4.03 MHz, and a slow sample below trim_reach.
+     - blocker
+     - Base 27 units, 2 a code step, binary, pins unchanged.
+     - ``make review-codes``; row trim_reach
+     - ss code 31 4.224 MHz, ff code 0 3.886 MHz, monotonic at every corner.
+   * - F2
+     - Half of each drift span was booked, while f0 at tt fell at both temperature ends.
+     - major
+     - Each term is the largest one-direction change from the trim point. Base and code currents of separate slopes.
+     - ``make review-drift`` at three corners
+     - A curvature of about -1 % at both ends remains at the mid and top codes (see P5).
+   * - F3
+     - No room for a DAC cascode on vbp at ss -20 C 1.62 V, and bit switches in triode.
+     - major
+     - The DAC is PMOS (lvt) and sources into the tail diode, each bit cascoded and switched at its cascode gate, so no switch carries current. vbp is derived from vbn. No amplifier is added.
+     - ``make review-chain``
+     - Unit tail current -0.14 % and +0.13 % at 1.62 and 1.98 V at tt (was -2.7 % and +2.5 %).
+   * - F4
+     - Lowering vcm's hot rise takes room from the tails, and more CMFB gain takes node 1's margin.
+     - major
+     - The fix went into the loads and the vcmfb share. vcm's hot rise was raised, not lowered (P3).
+     - rows cmfb_gain, cmfb_pm, bias_startup
+     - See the README results.
+   * - F5
+     - A re-centred base raises the top-code current hot.
+     - major
+     - Loads sized for it. Headroom read at the four points.
+     - ``make review-headroom``
+     - See ``doc/review_runs.rst``.
+   * - P1
+     - Mismatch of the shared chain: at ss code 31 two of 12 samples had u 6 and 8 % low (core current 7 to 10 % low with 75 mV across R, amplified by the bleeds), u sigma 2.9 %.
+     - blocker
+     - Core devices of four times the area, 24 devices on the degenerated side with R raised 1.5 times (about 115 mV across R), sinks of four times the area.
+     - rows trim_reach, f0_mismatch, irr (16 samples a corner)
+     - u sigma 1.6 % over 8 samples at ss code 28 in the small deck. See the README results.
+   * - P2
+     - Hot, the self-biased cascodes of the core and of the trim references ran out of room (xpc2c 58 mV into triode at ff 85 C).
+     - major
+     - Drops reduced to 80 kOhm in the core's PMOS branch and 40 um in the trim.
+     - small deck at four points; ``make review-headroom``
+     - At least 81 mV in the small deck at ss -20 C 1.62 V, ff 85 C 1.62 V, ff 85 C 1.98 V and tt 85 C 1.62 V.
+   * - P3
+     - The unit tail at ff 85 C 1.62 V code 31 had 23 mV beyond saturation.
+     - major
+     - The vcm replica's PTAT drop raised by 19 %, so vcm rises about 60 mV more. The wide loads leave the room.
+     - ``make review-headroom``; row cmfb_pm
+     - 85 mV in the small deck.
+   * - P4
+     - The ff step from code 0 to 1 is 4.5 %, so a part there lands up to 2.25 % off.
+     - minor
+     - None. A larger base shortens the reach at ss, which F1 needs.
+     - ``make review-codes``
+     - Largest step 4.48 % at ff, 4.50 % at ss.
+   * - P5
+     - The temperature term is over 1.0 % at the codes that parts use.
+     - minor
+     - None in this revision. The curvature comes from a current linear in temperature feeding a unit whose gm needs a convex one at the top codes.
+     - ``make review-drift``
+     - Listed with its figures in the pending file.
