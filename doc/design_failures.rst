@@ -77,3 +77,23 @@ Verilog-A model not loaded in the benches
 -----------------------------------------
 
 The first model run stopped with "Unknown model type bakshift_model". signoff writes the compiled model into the run's ``.spiceinit`` and points ``SPICE_USERINIT_DIR`` at it, which the ngspice program reads, but the shared library that the benches drive reads a ``.spiceinit`` only from its working folder. The bench wrapper now sends the lines of that file as commands when it opens the library, so every bench gets the model and the run's options, and it fails when the variable names a folder without the file.
+
+Shared-chain mismatch amplified by the bleeds
+---------------------------------------------
+
+The first cut of the redesigned reference kept the weak-inversion core with 75 mV across R and gave the code reference a bleed of about a third of its sink. Every unit hangs on that chain, and in a deck of one unit at ss code 31 two of 12 mismatch samples had u 6 and 8 % low, one of them already under the f0 limit at the trim point. The core's mismatch was 3.8 % (sigma), and the bleed multiplied it by 1/(1 - bleed share). The core now has four times the device area, 24 degenerated devices and about 115 mV across R, which took u sigma to 1.6 %.
+
+Self-biased cascodes without room hot
+-------------------------------------
+
+The core's PMOS cascodes and the trim references' cascodes take their gate bias from a resistor drop carried by a PTAT current, while the lvt VSG falls with temperature. At ff 85 C the core's diode-side cascode sat 58 mV in triode. The drops were cut to 80 kOhm in the core's PMOS branch and 40 um in the trim, which leaves at least 81 mV at the four headroom points.
+
+Common-mode loop reversed by a tail in triode
+---------------------------------------------
+
+With the re-centred DAC and the steeper code current, the unit tail at ff 85 C 1.62 V code 31 carried 16.9 uA and left saturation. The node's common-mode gain then changed sign, and cmfb_loop read -89 degrees there. The vcm replica's PTAT drop was raised 19 %, so vcm rises about 60 mV more hot and the tails keep 85 mV. The wide loads carry the loss of room that this gives them.
+
+Node 1 loss from the larger vcmfb share
+---------------------------------------
+
+The wider loads with a 3/8 share on W=3 L=0.5 vcmfb devices raised the common-mode loop gain, but those short devices carry half as much current again and their output conductance adds about 1.2 uS to node 1. The section1 pole ratio fell under its row at ss (2.924 extracted, 2.940 on the schematic). The fix is a longer vcmfb device with its CMFB diodes, which needs the unit cell redrawn taller. It is open in the pending file.

@@ -20,11 +20,15 @@ The amplifier's tail is copied from vbn through a second mirror, at 1.5 times th
 Bias and trim
 -------------
 
-The reference is a beta multiplier near weak inversion with a resistor of about 33 kOhm and a start-up circuit. Two copies of its current feed the trim's input diode, and a 510 kOhm resistor bleeds that diode's VGS/R back to ground. The bleed falls with temperature, so the net reference current rises faster than PTAT, which the unit's gm needs to stay flat. The NMOS replica for vcm stacks the unit's input device and degeneration on a PTAT drop that stands in for the tail VDSat plus 50 mV.
+The reference is a beta multiplier near weak inversion with both sides cascoded. Its PMOS pair and cascodes are lvt devices, because a standard PMOS needs about 1.24 V cold at these densities and leaves no room for a cascode at 1.62 V. A 80 kOhm drop in the diode branch biases the PMOS cascodes, and a 150 kOhm drop lifts n1c above n1 for the NMOS cascode on the degenerated side. The degenerated side is 24 copies of the diode over about 55 kOhm, so about 115 mV stands across R, and the core devices are four times the area of the first cut, because the core's mismatch moves every unit together. Two cascoded NMOS copies of the core sink the base and the code reference currents from the trim. The NMOS replica for vcm stacks the unit's input device and degeneration on a PTAT drop that stands in for the tail VDSat plus about 110 mV.
 
-The trim is a binary-weighted NMOS array of W=4 L=8 units with drain switches, a base of 23 units and 2 units per LSB. It sinks its current from eight W=24 L=4 PMOS diodes, which set vbp, and eight more of the same source three unit tail currents into three copies of the unit tail, which set vbn. Each of them carries 3/8 of the unit tail current against 5/16 in the W=20 unit load, so they are 6/5 of the load's width. A start-up assist pulls vbp down until vbn is up, because the array alone slews the line, about 135 pF, too slowly. Its detect device is wide enough to hold the assist off at code 0 at ff -20 C 1.98 V, where vbn is lowest, and the row startup_assist_off checks the current it leaves after each supply ramp.
+The trim is a PMOS DAC of lvt W=4 L=8 units that sources straight into the tail diode (three copies of the unit tail), so each unit carries a third of the DAC current. The base is 27 units and a code step 2 units, binary over five bits. Each bit's units share one cascode, and a bit is switched at that cascode's gate: an NMOS pass device gives it the reference's cascode bias, and a PMOS pull-up takes it to vdd. No switch carries current, and every unit's drain sits at the reference diode's drain voltage. vbp is derived from vbn by five half-tail copies sinking from eight copies of the unit load, so each load carries 5/16 of its tail. Its precision does not matter, because the CMFB share trims the load current.
 
-The supply sensitivity misses its development target. The unit's u at code 13 moves by -1.4 % and +1.2 % between 1.62 and 1.98 V at 27 C, against a target of 0.5 %. The tail current moves about 2.6 %, from the core, the bleed and the trim array's drains riding on vbp. Cascodes do not fit at 1.62 V at ss -20 C, where vbp is only about 0.3 V. It shows in the f0 row as part of the drift at a held code.
+The base and the code units are mirrored from separate reference diodes, each with its sink current less a bleed of VSG/R from vdd. The bleed falls with temperature, so a diode's current rises faster than the PTAT sink. The code reference bleeds more (460 um of poly against 1000 um), because the unit runs nearer moderate inversion at the top codes, where its gm needs a steeper current. Without that, f0 at a held code rose with temperature at the low codes and fell at the top codes by up to 5 % over the range.
+
+A start-up assist pulls vbp down until vbn is up, because the tail copies alone slew the wider vbp line too slowly. Its detect device is wide enough to hold the assist off at code 0 at ff -20 C 1.98 V, where vbn is lowest, and the row startup_assist_off checks the current it leaves after each supply ramp.
+
+With the redesigned chain the unit tail moves -0.2 % and +0.2 % between 1.62 and 1.98 V at every corner, against -2.7 % and +2.5 % before (``doc/review_runs.rst``). In the whole filter the supply still moves f0 by 0.6 % at 27 C and up to 1.1 % at 85 C, which comes from the units and not from the chain.
 
 Open points at the corners
 --------------------------
@@ -47,9 +51,9 @@ Section1 is drawn by ``layout/section1.tcl`` from the kit's Magic device generat
 - The two CMFB amplifiers are one cell placed mirrored. Each 560 um sense resistor is 16 segments of 35 um in series.
 - Node 1 buses run the full row length between vss shields, so I and Q see the same neighbours. The extracted node 1 nets carry 965 to 967 fF each, within 3 fF of each other. The W=20 unit loads add about 170 fF a net over the W=6 loads, mostly to vdd, vbp and the partner net.
 
-The drawn wiring adds about 0.6 pF to node 1, so section1 has 22 floating and 10 grounded squares a path, six fewer than before the layout (see the design failures). The second grounded spare a side takes back the 0.1 pF of differential capacitance that the wide loads add. With the wide loads and the larger vcmfb share, the row pole_ratio misses at ss by 0.02 % (2.9463 against at least 2.947). The W=3 L=0.5 vcmfb devices carry half as much current again as before, and their output conductance adds to the loss of node 1. A longer device would cut that loss, but it lowers vcmfb, which the CMFB input pair needs, and the phase margin of the common-mode loops. ``signoff run signoff/section1.toml`` checks DRC, LVS and extraction, and the rows pole and pole_ratio on section1 alone. The filter's rows take the extracted section1, and ``doc/layout_results.rst`` compares them with the schematic.
+The drawn wiring adds about 0.6 pF to node 1, so section1 has 22 floating and 10 grounded squares a path, six fewer than before the layout (see the design failures). The second grounded spare a side takes back the 0.1 pF of differential capacitance that the wide loads add. With the wide loads and the larger vcmfb share, the row pole_ratio misses at ss (2.924 against at least 2.947 on the redesigned chain, see the attempts below). The W=3 L=0.5 vcmfb devices carry half as much current again as before, and their output conductance adds to the loss of node 1. A longer device would cut that loss, but it lowers vcmfb, which the CMFB input pair needs, and the phase margin of the common-mode loops. ``signoff run signoff/section1.toml`` checks DRC, LVS and extraction, and the rows pole and pole_ratio on section1 alone. The filter's rows take the extracted section1, and ``doc/layout_results.rst`` compares them with the schematic.
 
-With the extracted section1 the row f0 itself misses, by 0.02 % at ff -20 C 1.62 V (3.8866 MHz). It is the drift of the attempts below on a fast part that lands 1.4 % low at code 3. No new attempt was made on it in this work.
+With the extracted section1 and the earlier reference chain the row f0 itself missed, by 0.02 % at ff -20 C 1.62 V (3.8866 MHz). Attempts 4 to 6 below redesigned that chain.
 
 Benches
 -------
@@ -70,6 +74,22 @@ Each attempt at the drift that limits f0_load, f0_mismatch and bw_mismatch, with
 1. The trim's start-up assist was left on at cold and high supply (see the design failures). Fixing it took f0 of a fast part at -20 C 1.98 V from 4.623 MHz to 4.061 MHz, and the f0 row is met at every corner in the full run. It did not touch the low-supply points.
 2. The unit loads and their trim copies went from W=3 to W=6 for headroom. In the full run on that netlist, the worst f0 at ff -20 C 1.62 V with 1.5 pF is 3.874 MHz (f0_load), 0.3 % under the limit.
 3. The eight PMOS copies that source the tail bias (xfp) were lengthened from W=6 L=4 to W=12 L=8, to cut their channel-length modulation as vdd moves. A development run of the drift bench at tt gave -1.74 % and +1.47 % at 1.62 and 1.98 V, against -1.48 % and +1.29 % before, and the mirror ratio moved the trimmed code from 13 to 16. The change was not kept.
+
+The redesign of the reference and trim chain, each judged first in a deck of the bias, the trim and one unit (development scripts, one corner at a time) and then by the whole filter with the extracted section1:
+
+4. Cascoded core with lvt PMOS, cascoded sinks, PMOS DAC into the tail diode with cascode-gate switching, base 27 and 2 a step, base and code bleeds of 1100 and 460 um (commit 484f8ad). The tail moved 0.14 % over the supply range at tt. ``signoff sim signoff/bakshift.toml drift --corner tt,ss,ff --samples 0`` gave -1.10 to +0.16 % at tt code 11, -1.74 to +0.19 % at ss code 28 and -0.42 to +0.54 % at ff code 1. A fresh review of these cells then found the shared chain's mismatch amplified (u sigma 2.9 % at ss, one sample below the limit before any drift), the self-biased cascodes out of room hot and the unit tail 23 mV from triode at ff 85 C 1.62 V code 31.
+5. Wider unit loads on a 5/8 share with a 3/8 vcmfb share, for cmfb_gain (commit f539be3). The loops at ff 85 C 1.62 V went to -89 degrees, because the hotter top-code current of attempt 4 took the unit tails out of saturation.
+6. Core of four times the area with 24 degenerated devices and R raised 1.5 times, smaller self-bias drops, vcm's replica drop raised 19 % for the tails, bleeds of 1000 and 460 um (commit 7ca7263). u sigma 1.6 % at ss code 28. The drift runs (``doc/review_runs.rst``) gave -1.98 to +0.30 % at tt code 11, -2.46 to +0.24 % at ss code 28 and -1.44 to +1.05 % at ff code 1. The hot, low-supply corner of the table is outside +-1.5 % at tt and ss, and stays in the pending file with these figures. The rows f0 and f0_mismatch are judged by the clean-clone run in the README.
+
+The remaining drift is a curvature of about -1 % at both temperature ends at the mid and top codes, and 0.7 to 0.8 % more at 85 C and 1.62 V from the units. A reference current linear in temperature cannot give the convex current that a unit nearer moderate inversion needs for a flat gm, so a further step needs a curvature term in the code reference, or a unit whose S stays near 0.5 at the top codes.
+
+Attempts on the common-mode loop gain and the section1 pole ratio
+-----------------------------------------------------------------
+
+1. Loads W=16 L=4 on the 3/4 share: about 17.6 dB at ff 85 C 1.62 V, limited by the vcmfb devices' output conductance.
+2. Loads W=20 L=4 on a 5/8 share, vcmfb devices W=3 L=0.5 on a 3/8 share with the CMFB diodes to match, trim base 27 in the earlier trim: worst 20.25 dB (ff 85 C 1.62 V), cmfb_pm at least 61.8 degrees, but pole_ratio at ss 2.9463 against at least 2.947, because the larger vcmfb share adds loss to node 1.
+3. The same with vcmfb devices W=4 L=0.65: the node 1 loss was back, but the CMFB input pair fell to 23 mV of headroom and the worst margin to about 52 degrees. Not kept.
+4. Attempt 2 on the redesigned chain with vcm raised 60 mV (commit 7ca7263): cmfb_pm 71 degrees hot, cmfb_gain 16.2 dB at ff 85 C 1.62 V, pole_ratio 2.924 at ss extracted (2.940 on the schematic). Both stay in the pending file. A vcmfb device of W=6 L=1 with its CMFB diodes would halve that loss at the same vcmfb, but it needs the unit cell redrawn taller, which was not done.
 
 Behavioural model
 -----------------

@@ -652,3 +652,522 @@ Model record (M2, M6)
      - 38.31, 38.60
 
 The transistors' worst of 16 lies between the 50 % and 90 % points of the model's worst-of-16 distribution at tt and ss and near its median at ff, so the model's mismatch matches the transistors' within the spread of 16 samples. The sigmas come from 31 or 32 pairs and are uncertain by about 13 % (one sigma), which moves the tail figures by about 1 dB. The ss spread run lost sample 2, whose operating point fell back to a transient one behind the node holds (see the design failures). Every model sample keeps at least 41.5 dB alone and 38.3 dB with the front end, above the 30 dB of row irr. With the front end, the image's leak through the front end and the filter's own image add, so the worst with the front end sits about 4 dB under the worst of the filter alone and about 7.4 dB under the front end's own 45.97 dB.
+
+Reference and trim chain, mirror by mirror (F3)
+-----------------------------------------------
+
+The current of every mirror of the reference and trim chain at each corner's trimmed code and 27 C, with its change in % at 1.62 and 1.98 V against 1.8 V. One unit sits on the real bias and trim with its outputs held at vcm by an ideal servo in place of the CMFB, as in the unit bench. The tables of the earlier chain come from that deck run by a development script on the cells of commit c1c9ce6, at the codes that commit's drift runs trimmed to. The tables of the redesigned chain come from ``make review-chain`` (``signoff sim signoff/bakshift.toml chain --corner CORNER --at temp=27 --at code=CODE``) on the cells of commit 7ca7263, at the codes of the drift runs below.
+
+.. list-table:: Earlier chain, tt code 13
+   :header-rows: 1
+
+   * - Mirror
+     - Current at 1.8 V (uA)
+     - 1.62 V
+     - 1.98 V
+   * - core, diode side
+     - 2.0484
+     - -1.10
+     - +0.98
+   * - core, n1 side
+     - 2.0477
+     - -1.21
+     - +1.07
+   * - iref copy, one
+     - 2.0478
+     - -1.20
+     - +1.07
+   * - DAC input diode, one
+     - 0.3653
+     - -1.63
+     - +1.45
+   * - DAC base unit
+     - 0.3644
+     - -2.58
+     - +2.37
+   * - vbp diode, one
+     - 2.2327
+     - -2.57
+     - +2.37
+   * - vbn copy on vbp, one
+     - 2.2312
+     - -2.69
+     - +2.47
+   * - vbn diode, one
+     - 5.9498
+     - -2.69
+     - +2.47
+   * - unit tail
+     - 5.8382
+     - -2.71
+     - +2.49
+   * - unit load on vbp
+     - 2.2218
+     - -2.86
+     - +2.56
+
+.. list-table:: Earlier chain, ss code 30
+   :header-rows: 1
+
+   * - Mirror
+     - Current at 1.8 V (uA)
+     - 1.62 V
+     - 1.98 V
+   * - core, diode side
+     - 1.7941
+     - -1.10
+     - +0.99
+   * - core, n1 side
+     - 1.7934
+     - -1.21
+     - +1.08
+   * - iref copy, one
+     - 1.7935
+     - -1.21
+     - +1.08
+   * - DAC input diode, one
+     - 0.3134
+     - -1.67
+     - +1.49
+   * - DAC base unit
+     - 0.3116
+     - -2.69
+     - +2.46
+   * - vbp diode, one
+     - 3.2328
+     - -2.69
+     - +2.46
+   * - vbn copy on vbp, one
+     - 3.2286
+     - -2.81
+     - +2.57
+   * - vbn diode, one
+     - 8.6097
+     - -2.81
+     - +2.57
+   * - unit tail
+     - 8.3729
+     - -2.83
+     - +2.57
+   * - unit load on vbp
+     - 3.2156
+     - -3.02
+     - +2.66
+
+.. list-table:: Earlier chain, ff code 3
+   :header-rows: 1
+
+   * - Mirror
+     - Current at 1.8 V (uA)
+     - 1.62 V
+     - 1.98 V
+   * - core, diode side
+     - 2.4226
+     - -1.10
+     - +0.97
+   * - core, n1 side
+     - 2.4217
+     - -1.21
+     - +1.06
+   * - iref copy, one
+     - 2.4219
+     - -1.20
+     - +1.06
+   * - DAC input diode, one
+     - 0.4408
+     - -1.60
+     - +1.41
+   * - DAC base unit
+     - 0.4409
+     - -2.48
+     - +2.27
+   * - vbp diode, one
+     - 1.5986
+     - -2.48
+     - +2.27
+   * - vbn copy on vbp, one
+     - 1.5983
+     - -2.58
+     - +2.37
+   * - vbn diode, one
+     - 4.2621
+     - -2.58
+     - +2.37
+   * - unit tail
+     - 4.2044
+     - -2.61
+     - +2.39
+   * - unit load on vbp
+     - 1.5912
+     - -2.75
+     - +2.45
+
+.. list-table:: Redesigned chain, tt code 11
+   :header-rows: 1
+
+   * - Mirror
+     - Current at 1.8 V (uA)
+     - 1.62 V
+     - 1.98 V
+   * - core, diode side
+     - 2.0605
+     - -0.03
+     - +0.02
+   * - core, n1 side
+     - 2.0621
+     - -0.07
+     - +0.07
+   * - base reference sink, one copy
+     - 2.0192
+     - -0.08
+     - +0.08
+   * - code reference sink, one copy
+     - 2.0191
+     - -0.08
+     - +0.08
+   * - base reference diode
+     - 3.3965
+     - -0.10
+     - +0.09
+   * - code reference diode
+     - 2.6224
+     - -0.12
+     - +0.11
+   * - base units
+     - 9.9363
+     - -0.14
+     - +0.13
+   * - bit 0 units
+     - 0.8089
+     - -0.17
+     - +0.15
+   * - bit 1 units
+     - 1.6180
+     - -0.17
+     - +0.15
+   * - bit 2 units
+     - off
+     - 
+     - 
+   * - bit 3 units
+     - 6.4724
+     - -0.17
+     - +0.15
+   * - bit 4 units
+     - off
+     - 
+     - 
+   * - vbn diode, one copy
+     - 6.2787
+     - -0.15
+     - +0.14
+   * - vbp sink, one copy
+     - 2.9179
+     - -1.00
+     - +0.91
+   * - vbp diode, one copy
+     - 1.8237
+     - -1.00
+     - +0.91
+   * - unit tail
+     - 6.1890
+     - -0.17
+     - +0.15
+   * - unit load on vbp
+     - 1.8138
+     - -1.33
+     - +1.11
+
+.. list-table:: Redesigned chain, ss code 28
+   :header-rows: 1
+
+   * - Mirror
+     - Current at 1.8 V (uA)
+     - 1.62 V
+     - 1.98 V
+   * - core, diode side
+     - 1.8064
+     - -0.03
+     - +0.03
+   * - core, n1 side
+     - 1.8075
+     - -0.08
+     - +0.07
+   * - base reference sink, one copy
+     - 1.7662
+     - -0.09
+     - +0.08
+   * - code reference sink, one copy
+     - 1.7662
+     - -0.09
+     - +0.08
+   * - base reference diode
+     - 2.8943
+     - -0.11
+     - +0.10
+   * - code reference diode
+     - 2.1365
+     - -0.14
+     - +0.12
+   * - base units
+     - 8.3475
+     - -0.16
+     - +0.14
+   * - bit 0 units
+     - off
+     - 
+     - 
+   * - bit 1 units
+     - off
+     - 
+     - 
+   * - bit 2 units
+     - 2.6077
+     - -0.19
+     - +0.17
+   * - bit 3 units
+     - 5.2157
+     - -0.19
+     - +0.17
+   * - bit 4 units
+     - 10.4317
+     - -0.19
+     - +0.17
+   * - vbn diode, one copy
+     - 8.8676
+     - -0.18
+     - +0.16
+   * - vbp sink, one copy
+     - 4.0705
+     - -1.00
+     - +0.87
+   * - vbp diode, one copy
+     - 2.5440
+     - -1.00
+     - +0.87
+   * - unit tail
+     - 8.6879
+     - -0.20
+     - +0.18
+   * - unit load on vbp
+     - 2.5298
+     - -1.34
+     - +1.08
+
+.. list-table:: Redesigned chain, ff code 1
+   :header-rows: 1
+
+   * - Mirror
+     - Current at 1.8 V (uA)
+     - 1.62 V
+     - 1.98 V
+   * - core, diode side
+     - 2.4330
+     - -0.03
+     - +0.02
+   * - core, n1 side
+     - 2.4352
+     - -0.07
+     - +0.06
+   * - base reference sink, one copy
+     - 2.3898
+     - -0.08
+     - +0.07
+   * - code reference sink, one copy
+     - 2.3898
+     - -0.08
+     - +0.07
+   * - base reference diode
+     - 4.1133
+     - -0.09
+     - +0.08
+   * - code reference diode
+     - 3.2943
+     - -0.11
+     - +0.10
+   * - base units
+     - 12.1564
+     - -0.13
+     - +0.12
+   * - bit 0 units
+     - 1.0239
+     - -0.15
+     - +0.14
+   * - bit 1 units
+     - off
+     - 
+     - 
+   * - bit 2 units
+     - 0.0012
+     - -6.51
+     - +6.50
+   * - bit 3 units
+     - 0.0025
+     - -6.51
+     - +6.50
+   * - bit 4 units
+     - 0.0050
+     - -6.51
+     - +6.50
+   * - vbn diode, one copy
+     - 4.3965
+     - -0.14
+     - +0.13
+   * - vbp sink, one copy
+     - 2.0746
+     - -1.04
+     - +0.97
+   * - vbp diode, one copy
+     - 1.2966
+     - -1.04
+     - +0.97
+   * - unit tail
+     - 4.3555
+     - -0.16
+     - +0.14
+   * - unit load on vbp
+     - 1.2897
+     - -1.38
+     - +1.18
+
+- In the earlier chain the core moved 1.1 % over the supply range, the bleed on the trim input diode made it 1.6 %, and the NMOS DAC, whose drains rode on vbp, took the tail to 2.6 to 2.8 %.
+- In the redesigned chain the unit tail moves -0.16 to -0.20 % at 1.62 V and +0.14 to +0.18 % at 1.98 V at every corner. Only the vbp branch, which sets the load share that the CMFB trims, still follows vdd by about 1 %.
+- At ff the off bits leak about 9 nA in all, 0.07 % of the DAC current.
+
+Drift at a held code, redesigned chain
+--------------------------------------
+
+``signoff sim signoff/bakshift.toml drift --corner tt,ss,ff --samples 0 -j 3`` on the cells of commit 7ca7263, with the extracted section1. Changes in % of the trimmed f0 at 27 C and 1.8 V.
+
+.. list-table:: tt, code 11, 4.1244 MHz at 27 C and 1.8 V
+   :header-rows: 1
+
+   * - Temperature
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+     - Supply span
+   * - -20 C
+     - -0.30 %
+     - +0.05 %
+     - +0.30 %
+     - 0.61 %
+   * - 27 C
+     - -0.39 %
+     - +0.00 %
+     - +0.23 %
+     - 0.62 %
+   * - 85 C
+     - -1.98 %
+     - -1.31 %
+     - -1.05 %
+     - 0.93 %
+   * - Temperature span
+     - 1.68 %
+     - 1.36 %
+     - 1.36 %
+     - 
+
+.. list-table:: ss, code 28, 4.1007 MHz at 27 C and 1.8 V
+   :header-rows: 1
+
+   * - Temperature
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+     - Supply span
+   * - -20 C
+     - -0.78 %
+     - -0.40 %
+     - -0.13 %
+     - 0.65 %
+   * - 27 C
+     - -0.41 %
+     - +0.00 %
+     - +0.24 %
+     - 0.65 %
+   * - 85 C
+     - -2.46 %
+     - -1.78 %
+     - -1.52 %
+     - 0.94 %
+   * - Temperature span
+     - 2.05 %
+     - 1.78 %
+     - 1.77 %
+     - 
+
+.. list-table:: ff, code 1, 4.0604 MHz at 27 C and 1.8 V
+   :header-rows: 1
+
+   * - Temperature
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+     - Supply span
+   * - -20 C
+     - +0.44 %
+     - +0.80 %
+     - +1.05 %
+     - 0.61 %
+   * - 27 C
+     - -0.41 %
+     - +0.00 %
+     - +0.24 %
+     - 0.65 %
+   * - 85 C
+     - -1.44 %
+     - -0.62 %
+     - -0.31 %
+     - 1.13 %
+   * - Temperature span
+     - 1.88 %
+     - 1.42 %
+     - 1.36 %
+     - 
+
+- At ff f0 now rises cold (+0.44 to +1.05 % at -20 C), where the earlier chain lost 3.6 %, so the binding point of the row f0 moved away.
+- The supply span is 0.6 % at -20 and 27 C and 0.9 to 1.1 % at 85 C. The reference chain alone moves 0.3 %, so the rest comes from the units at low supply hot, where the loads and tails have the least room.
+- Hot, f0 falls 0.6 to 1.8 % at 1.8 V at the mid and top codes. With the 0.7 to 0.8 % that low supply adds there, ss at code 28 reaches -2.46 % and tt at code 11 -1.98 %, outside +-1.5 %. The ff, tt and ss codes that the development deck of one unit covered showed the same shape, a curvature of about -1 % at both ends at the mid and top codes.
+- The first cut of the redesign (commit 484f8ad, the earlier unit loads) gave -1.10 to +0.16 % at tt code 11, -1.74 to +0.19 % at ss code 28 and -0.42 to +0.54 % at ff code 1.
+
+Trim codes, redesigned chain
+----------------------------
+
+``signoff sim signoff/bakshift.toml codes --corner ff,ss,tt -j 3`` on the cells of commit 7ca7263: monotonic at every corner, f0 at code 0 3.886 MHz at ff, 2.953 MHz at tt and 2.291 MHz at ss, at code 31 7.029, 5.404 and 4.224 MHz. The largest step is 4.48 % at ff, 4.53 % at tt and 4.50 % at ss, all from code 0 to 1, and the smallest 0.91 to 0.96 %.
+
+Common-mode loops hot at low supply, redesigned chain
+-----------------------------------------------------
+
+``signoff sim signoff/bakshift.toml cmfb_loop --corner ff,tt,ss --at temp=85 --at vdd=1.62 -j 3`` on the cells of commit 7ca7263: phase margin 71.3, 71.2 and 71.7 degrees and low-frequency gain 16.2, 18.7 and 20.4 dB at ff, tt and ss. Before the vcm replica's drop was raised (commit f539be3, first cut of the chain), the loops at ff 85 C 1.62 V code 31 had -89 degrees, because the unit tails, at 16.9 uA, ran out of room and the node's common-mode gain changed sign.
+
+Mismatch of the shared chain, small deck (P1)
+---------------------------------------------
+
+One unit on the real bias and trim at ss code 28, with the mismatch switch of the corner's header on and seeds 1 to 12 (8 for the final cells), by a development script. u at 27 C and 1.8 V and its change at -20 and 85 C at 1.62 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - sigma of u
+     - sigma of the core current
+     - sigma of the -20 C and 85 C changes
+   * - first cut (bias and trim of commit f539be3), 12 seeds
+     - 2.88 %
+     - 3.76 %
+     - 1.35 and 0.90 %
+   * - core of four times the area, 12 seeds
+     - 1.50 %
+     - 1.87 %
+     - 0.69 and 0.47 %
+   * - and 24 degenerated devices with R raised 1.5 times, 12 seeds
+     - 1.50 %
+     - 1.64 %
+     - 0.64 and 0.43 %
+   * - commit 7ca7263, 8 seeds
+     - 1.59 %
+     - 1.80 %
+     - 0.67 and 0.46 %
+
+The rows trim_reach, f0_mismatch and irr judge the whole filter with 16 samples a corner.
