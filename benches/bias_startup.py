@@ -32,6 +32,9 @@ def main():
     if designed < FLOOR:
         raise BenchError(f"the operating point carries {designed:g} A, so no designed current is defined")
 
+    # Gear integration, because the trapezoidal rule leaves a step-to-step ringing of about 20 % on the
+    # reference current after a 1 us ramp hot, while every node voltage has settled.
+    bench.sim.command("option method=gear")
     times, leaks = [], []
     for ramp in RAMPS:
         bench.power_up(ramp, CODE, ramp)

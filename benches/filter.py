@@ -177,8 +177,8 @@ class Filter:
             sim.command("remcirc")
         self.sim = sim
         self.sim.load(deck(point, title, fixture, top, cells))
-        if solver:
-            self.sim.command(f"option {solver}")
+        # KLU solves this netlist three times faster than Sparse; noise runs ask for Sparse themselves
+        self.sim.command(f"option {solver or 'klu'}")
         self.code = None
         self.sweeps = 0
         self.f0_by_code = {}
@@ -276,7 +276,10 @@ class Filter:
         """Differential I and Q output phasors at F_IF for Q lagging (sign +1) or leading (sign -1); the wanted
         side is left set."""
         self.set_phasors(sign)
-        phasors = tuple(complex(self.response(output, (F_IF, F_IF, 1))[1][0]) for output in ("iout", "qout"))
+        self.sim.command(f"ac lin 1 {F_IF:g} {F_IF:g}")
+        self.sweeps += 1
+        phasors = tuple(complex((self.sim.vector(f"v({output}_p)") - self.sim.vector(f"v({output}_n)"))[0])
+                        for output in ("iout", "qout"))
         self.set_phasors(+1)
         return phasors
 
