@@ -21,9 +21,10 @@ xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps
 * the common-mode loop gain near 11 dB.
 xm4 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm5 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Three eighths on the node's vcmfb line. The larger share raises the loop gain, and W=3 keeps the
-* density of the CMFB diodes, so vcmfb leaves the CMFB input pair its headroom. L=0.5 keeps the gate
-* area small for the pole of the shared vcmfb line.
-xm6 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm7 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Three eighths on the node's vcmfb line. The larger share raises the loop gain. L=0.75 about halves
+* the output conductance that L=0.5 put on node 1 at the trim point, where it held the section1 pole
+* ratio under its row at ss. W stays at 3 for a small gate area on the shared vcmfb line. W=6 L=1 took
+* the loop margin to 40 deg at ff -20 C 1.98 V and gave vcmfb back less than 10 mV.
+xm6 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm7 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.75 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends gm_unit

@@ -96,4 +96,14 @@ With the re-centred DAC and the steeper code current, the unit tail at ff 85 C 1
 Node 1 loss from the larger vcmfb share
 ---------------------------------------
 
-The wider loads with a 3/8 share on W=3 L=0.5 vcmfb devices raised the common-mode loop gain, but those short devices carry half as much current again and their output conductance adds about 1.2 uS to node 1. The section1 pole ratio fell under its row at ss (2.924 extracted, 2.940 on the schematic). The fix is a longer vcmfb device with its CMFB diodes, which needs the unit cell redrawn taller. It is open in the pending file.
+The wider loads with a 3/8 share on W=3 L=0.5 vcmfb devices raised the common-mode loop gain, but those short devices carry half as much current again and their output conductance adds about 1.2 uS to node 1. The section1 pole ratio fell under its row at ss (2.924 extracted, 2.940 on the schematic). The vcmfb devices and their CMFB diodes are now W=3 L=0.75, which gives 2.990 extracted at ss.
+
+CMFB input pair out of room at low supply
+-----------------------------------------
+
+The headroom runs at code 31 and 1.62 V found the CMFB input device on vcmfb (xm2) at 16.5 mV at ss -20 C and 46 mV into triode at ff 85 C, with the L=0.5 vcmfb devices. vcm rose hot for the unit tails, and vcmfb is one PMOS VSG below vdd. The longer vcmfb devices raise that VSG by about 50 mV. The pair is now W=1 L=0.5, whose higher threshold gives back about 45 mV, and xm2 has 24.5 mV at ss -20 C and -72.8 mV at ff 85 C. The loop still regulates there, and cmfb_gain at ff 85 C 1.62 V is unchanged at 16.2 dB. The point is listed in the pending file.
+
+Bulk strap of a short device
+----------------------------
+
+The first layout of the W=1 L=0.5 CMFB pair shorted vcmfb to vss, which LVS reported as the amplifier output on the substrate's net. The bulk strap drops from the centre of the guard ring's rail, and below L=0.8 its met2 overlaps the source and drain straps. It now drops outside the source for such devices.

@@ -6,14 +6,16 @@ These notes describe the first transistor-level Bakshift filter and where it dep
 Transconductor unit
 -------------------
 
-The unit is a source-degenerated NMOS pair (W=1 L=1.5, 3.3 kOhm poly per side) on a W=8 L=4 tail, with split PMOS loads. Five eighths of the load current comes from W=20 L=4 devices on vbp, which the trim sets in proportion to the tail, and three eighths from W=3 L=0.5 devices on the node's vcmfb line. The tail and the loads are wide for their current so that both stay saturated at code 31 with vcm at its cold and hot values. The loads are wide and the vcmfb share is large for the common-mode loop gain at ff 85 C 1.62 V and code 31. With W=6 loads and a quarter share, the loads sat about 50 mV from triode there, and their output conductance held the loop gain near 11 dB. The pair runs near gm/ID of 9, where the unit's excess phase at 5 MHz stays between -0.16 and -0.38 degrees and its two-tone IM3 at 25 mV per tone is -45 to -64 dBc over the codes and corners.
+The unit is a source-degenerated NMOS pair (W=1 L=1.5, 3.3 kOhm poly per side) on a W=8 L=4 tail, with split PMOS loads. Five eighths of the load current comes from W=20 L=4 devices on vbp, which the trim sets in proportion to the tail, and three eighths from W=3 L=0.75 devices on the node's vcmfb line. The tail and the loads are wide for their current so that both stay saturated at code 31 with vcm at its cold and hot values. The loads are wide and the vcmfb share is large for the common-mode loop gain at ff 85 C 1.62 V and code 31. With W=6 loads and a quarter share, the loads sat about 50 mV from triode there, and their output conductance held the loop gain near 11 dB. The pair runs near gm/ID of 9, where the unit's excess phase at 5 MHz stays between -0.16 and -0.38 degrees and its two-tone IM3 at 25 mV per tone is -45 to -64 dBc over the codes and corners.
 
 We accepted a lower tracking slope than the plan's budget of S of at least 0.6. S is 0.43 to 0.66 over the codes and corners, so the trim needs a wider current range. The LSB is therefore 8.6 % of the code-0 current instead of 5 %, and the largest f0 step is about 5 % at code 0, against the plan's 3.2 %. The steps fall to 1 % at the top codes. The trim_reach row and the trim-code sweep check that every part still lands within 2.5 % of 4.092 MHz.
 
 Common-mode feedback
 --------------------
 
-Each node and path has its own amplifier. Two 520 kOhm poly resistors, each bypassed by 100 fF, sense the output common mode. An NMOS pair compares it with vcm and drives four W=3 L=0.5 diodes, so that each unit's vcmfb device mirrors exactly 3/16 of its tail current at balance. A rise of the output common mode raises vcmfb and cuts the PMOS share.
+Each node and path has its own amplifier. Two 520 kOhm poly resistors, each bypassed by 100 fF, sense the output common mode. An NMOS pair (W=1 L=0.5) compares it with vcm and drives four W=3 L=0.75 diodes, so that each unit's vcmfb device mirrors exactly 3/16 of its tail current at balance. A rise of the output common mode raises vcmfb and cuts the PMOS share.
+
+The input pair's drain on vcmfb is the tightest point of the amplifier at low supply, because vcm rises hot for the unit tails and vcmfb sits one PMOS VSG below vdd. The pair is short for its higher threshold, which lowers the tail node by about 45 mV against W=2 L=1 at the same W/L and gm. Its offset is about twice that of the larger pair, and only moves the output common mode.
 
 The amplifier's tail is copied from vbn through a second mirror, at 1.5 times the unit tail current. It tracks the trim code, so the balance holds at every code. The plan's port list gives the amplifier a separate bias input from the reference. We dropped it because a tail on a fixed current leaves the loop unbalanced at one end of the trim range, and a tail sitting directly on vbn needs about 220 mV at ss and code 31.
 
@@ -37,7 +39,7 @@ A second review of these changes worked the trim through mismatch and combined d
 
 - The bias, trim input and mirror chain is shared by all 160 units, so its mismatch moves every unit together. At ss about 6 in 16 samples still sit below 4.092 MHz at code 31, and the lowest lands 1.9 % short.
 - Temperature and supply drift add at a held code. At ss 85 C 1.62 V the drift is about -4 %, and at ff -20 C 1.62 V about -3.7 %, against the 2.0 % budget. With the landing error of a sample at the end of the range, f0 falls just under 3.8874 MHz, and the bandwidth under 2.2 MHz follows it.
-- At code 31 at ff 85 C 1.62 V the low-frequency gain of the common-mode loops of nodes 1 and 3 is only just above 20 dB. Besides the loads, the unit tails are within about 55 mV of triode there, and their conductance reaches the node through the units that the node drives. A fast part does not use code 31.
+- At code 31 at 85 C 1.62 V the low-frequency gain of the common-mode loops of nodes 1 and 3 is 16.2 dB at ff and 19.5 dB at tt. The CMFB input pair's drain on vcmfb is 73 mV into triode at ff there (46 mV with the L=0.5 vcmfb devices), and the unit tails are within about 54 mV of triode, so their conductance reaches the node through the units that the node drives. Halving the output conductance of the vcmfb devices did not move the figure at ff. It needs more room between vcm and vcmfb, which the vcm replica and the CMFB amplifier set. A fast part does not use code 31.
 
 These are listed in the pending file with their figures. The fixes named for them are a lower supply sensitivity of the reference and trim chain, larger devices in that chain, and a trim range that reaches further at the top.
 
@@ -49,9 +51,9 @@ Section1 is drawn by ``layout/section1.tcl`` from the kit's Magic device generat
 - The unit rows run across the top. The cross-coupling units of both paths alternate in one row of 26 with dummy units at the ends. The input units alternate in the middle of the second row, with the g1 and g2 units split evenly to both sides and dummies at the ends. An even alternation makes the mirror image of every I unit its Q twin.
 - The I parts lie on the left and the Q parts are mirrored on the right. Each path's C1 array is 6 by 8 squares in a ring of shorted dummies, rows ordered p-vss, p-n, n-p, n-vss, n-vss, n-p, p-n, p-vss, and the Q array is the mirror of the I array. The floating capacitor is two anti-parallel halves.
 - The two CMFB amplifiers are one cell placed mirrored. Each 560 um sense resistor is 16 segments of 35 um in series.
-- Node 1 buses run the full row length between vss shields, so I and Q see the same neighbours. The extracted node 1 nets carry 965 to 967 fF each, within 3 fF of each other. The W=20 unit loads add about 170 fF a net over the W=6 loads, mostly to vdd, vbp and the partner net.
+- Node 1 buses run the full row length between vss shields, so I and Q see the same neighbours. The extracted node 1 nets carry 962 to 965 fF each, within 3 fF of each other. The W=20 unit loads add about 170 fF a net over the W=6 loads, mostly to vdd, vbp and the partner net.
 
-The drawn wiring adds about 0.6 pF to node 1, so section1 has 22 floating and 10 grounded squares a path, six fewer than before the layout (see the design failures). The second grounded spare a side takes back the 0.1 pF of differential capacitance that the wide loads add. With the wide loads and the larger vcmfb share, the row pole_ratio misses at ss (2.924 against at least 2.947 on the redesigned chain, see the attempts below). The W=3 L=0.5 vcmfb devices carry half as much current again as before, and their output conductance adds to the loss of node 1. A longer device would cut that loss, but it lowers vcmfb, which the CMFB input pair needs, and the phase margin of the common-mode loops. ``signoff run signoff/section1.toml`` checks DRC, LVS and extraction, and the rows pole and pole_ratio on section1 alone. The filter's rows take the extracted section1, and ``doc/layout_results.rst`` compares them with the schematic.
+The drawn wiring adds about 0.6 pF to node 1, so section1 has 22 floating and 10 grounded squares a path, six fewer than before the layout (see the design failures). The second grounded spare a side takes back the 0.1 pF of differential capacitance that the wide loads add. The vcmfb devices of the unit and their CMFB diodes are L=0.75, so they are 0.25 um longer than the first cut and the unit cell keeps its height. Their drains are unchanged, and the node 1 nets moved by 2 fF (0.2 %), so the C1 spares stay as they are. The extracted pole_ratio is 3.008 at tt, 2.990 at ss and 3.015 at ff, against 2.924 at ss with L=0.5. ``signoff run signoff/section1.toml`` checks DRC, LVS and extraction, and the rows pole and pole_ratio on section1 alone. The filter's rows take the extracted section1, and ``doc/layout_results.rst`` compares them with the schematic.
 
 With the extracted section1 and the earlier reference chain the row f0 itself missed, by 0.02 % at ff -20 C 1.62 V (3.8866 MHz). Attempts 4 to 6 below redesigned that chain.
 
@@ -89,7 +91,44 @@ Attempts on the common-mode loop gain and the section1 pole ratio
 1. Loads W=16 L=4 on the 3/4 share: about 17.6 dB at ff 85 C 1.62 V, limited by the vcmfb devices' output conductance.
 2. Loads W=20 L=4 on a 5/8 share, vcmfb devices W=3 L=0.5 on a 3/8 share with the CMFB diodes to match, trim base 27 in the earlier trim: worst 20.25 dB (ff 85 C 1.62 V), cmfb_pm at least 61.8 degrees, but pole_ratio at ss 2.9463 against at least 2.947, because the larger vcmfb share adds loss to node 1.
 3. The same with vcmfb devices W=4 L=0.65: the node 1 loss was back, but the CMFB input pair fell to 23 mV of headroom and the worst margin to about 52 degrees. Not kept.
-4. Attempt 2 on the redesigned chain with vcm raised 60 mV (commit 7ca7263): cmfb_pm 71 degrees hot, cmfb_gain 16.2 dB at ff 85 C 1.62 V, pole_ratio 2.924 at ss extracted (2.940 on the schematic). Both stay in the pending file. A vcmfb device of W=6 L=1 with its CMFB diodes would halve that loss at the same vcmfb, but it needs the unit cell redrawn taller, which was not done.
+4. Attempt 2 on the redesigned chain with vcm raised 60 mV (commit 7ca7263): cmfb_pm 71 degrees hot, cmfb_gain 16.2 dB at ff 85 C 1.62 V, pole_ratio 2.924 at ss extracted (2.940 on the schematic).
+5. Longer vcmfb devices with their CMFB diodes, judged on the schematic at ss for pole_ratio and at ff -20 C 1.98 V for cmfb_pm. The W/L of 6 does not hold vcmfb, because VSG rises with L in this range: W=6 L=1 sits 48 mV (ss 27 C) to 66 mV (ff 85 C) above W=3 L=0.5 at the same current.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - vcmfb device
+        - Output conductance at ss 27 C (uS)
+        - Gate capacitance (fF)
+        - pole_ratio at ss
+        - Worst cmfb_pm (deg)
+      * - W=3 L=0.5
+        - 0.24
+        - 7.0
+        - 2.940
+        - 64.1
+      * - W=4 L=0.65
+        - 0.15
+        - 12.0
+        - 2.987
+        - not run
+      * - W=4.5 L=0.75
+        - 0.12
+        - 15.5
+        - 3.003
+        - 49.6
+      * - W=3 L=0.75
+        - 0.12
+        - 10.9
+        - 3.002
+        - 54.6
+      * - W=6 L=1
+        - 0.09
+        - 27.3
+        - 3.019
+        - 39.5
+
+   The output conductance at a given L hardly depends on W, and the margin follows the gate area on the vcmfb line, so W=3 L=0.75 was kept. With the CMFB input pair at W=2 L=1 it left that pair 23 mV into triode at ss -20 C 1.62 V code 31, against 16.5 mV clear with L=0.5. The pair went to W=1 L=0.5 (24.5 mV clear there). In the whole filter with section1 extracted, cmfb_pm is at least 56.0 degrees (ff -20 C 1.98 V) and cmfb_gain rose to 19.5 dB at tt and 21.6 dB at ss at 85 C 1.62 V. At ff 85 C 1.62 V it stays at 16.2 dB, see the open points.
 
 Behavioural model
 -----------------

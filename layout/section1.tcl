@@ -74,7 +74,7 @@ proc resistor {length x y} {
 }
 
 # A gate rises in metal1 past the guard ring, and a source or drain leaves from mid diffusion
-proc hook {device pin track} {
+proc hook {device pin track {shift 0.0}} {
     set x [dict get $device x]
     switch $pin {
         gate {
@@ -89,7 +89,7 @@ proc hook {device pin track} {
             strap $x [dict get $device $pin] $track
         }
         bulk {
-            strap $x [dict get $device rail] $track
+            strap [expr {$x + $shift}] [dict get $device rail] $track
         }
     }
 }
@@ -131,8 +131,8 @@ proc gm_cell {name dummy} {
     set m2 [mos n 1 1.5 2.2 16.54]
     set m4 [mos p 20 4 -3.3 32.52]
     set m5 [mos p 20 4 3.3 32.52]
-    set m6 [mos p 3 0.5 -2.0 48.52]
-    set m7 [mos p 3 0.5 2.0 48.52]
+    set m6 [mos p 3 0.75 -2.0 48.52]
+    set m7 [mos p 3 0.75 2.0 48.52]
     rect nwell -6.5 21.6 6.5 50.94
 
     # TERMINALS
@@ -269,7 +269,7 @@ proc cmfb_cell {name} {
     foreach {device w l gate left right} {
         m3a 16 2 biasn vss tail  m3b 16 2 biasn vss tail  m3c 16 2 biasn vss tail
         m13 16 2 biasn vss biasn  m10 8 4 vbn vss biasp
-        m1 2 1 sense tail mirror  m2 2 1 vcm tail vcmfb
+        m1 1 0.5 sense tail mirror  m2 1 0.5 vcm tail vcmfb
     } {
         set half [expr {$l / 2.0 + 0.925}]
         set x [expr {$x + $half}]
@@ -282,8 +282,10 @@ proc cmfb_cell {name} {
             }
             hook $mos $pin [dict get $cmfb_tracks under_nmos $net]
         }
+        # Below L=0.8 the bulk strap no longer fits between the source and drain straps, so it moves
+        # outside the source.
         if {$left ne "vss"} {
-            hook $mos bulk [dict get $cmfb_tracks under_nmos vss]
+            hook $mos bulk [dict get $cmfb_tracks under_nmos vss] [expr {$l < 0.8 ? -($l / 2.0 + 0.7) : 0.0}]
         }
         set x [expr {$x + $half + 0.6}]
     }
@@ -292,8 +294,8 @@ proc cmfb_cell {name} {
     # Mirror and vcmfb diodes alternate, so the two sides see the same gradient.
     set x 1.0
     foreach {device w l gate right} {
-        m4a 3 0.5 mirror mirror  m5a 3 0.5 vcmfb vcmfb  m4b 3 0.5 mirror mirror  m5b 3 0.5 vcmfb vcmfb
-        m4c 3 0.5 mirror mirror  m5c 3 0.5 vcmfb vcmfb  m4d 3 0.5 mirror mirror  m5d 3 0.5 vcmfb vcmfb
+        m4a 3 0.75 mirror mirror  m5a 3 0.75 vcmfb vcmfb  m4b 3 0.75 mirror mirror  m5b 3 0.75 vcmfb vcmfb
+        m4c 3 0.75 mirror mirror  m5c 3 0.75 vcmfb vcmfb  m4d 3 0.75 mirror mirror  m5d 3 0.75 vcmfb vcmfb
         m11a 4 1 biasp biasp  m11b 4 1 biasp biasp  m12 4 1 biasp biasn_2
     } {
         set half [expr {$l / 2.0 + 0.98}]
