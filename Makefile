@@ -66,12 +66,13 @@ review-redraw:
 	$(SIGNOFF) sim $(CONFIG) irr --corner ss --samples 4 --out build/redraw
 
 # Crossings of the specification's ranges, from review/crossings.toml. Each run goes on when one
-# before it misses a row, and headroom takes the code that the trim run at 1 pF chose.
+# before it misses a row, headroom takes the code that the trim run at 1 pF chose, and the
+# common-mode loops are read at both temperature ends and both supply ends.
 CROSSINGS := review/crossings.toml
 CROSSING_FLAGS := --samples 0 -j 3
 define crossing
 	-$(SIGNOFF) sim $(CROSSINGS) unit --corner $(1) $(CROSSING_FLAGS) --out build/review/crossings_$(1)_unit
-	-$(SIGNOFF) sim $(CROSSINGS) cmfb_loop --corner $(1) --at temp=$(2) --at vdd=$(3) $(CROSSING_FLAGS) --out build/review/crossings_$(1)_cmfb_loop
+	-$(SIGNOFF) sim $(CROSSINGS) cmfb_loop --corner $(1) --at temp=-20,85 --at vdd=1.62,1.98 $(CROSSING_FLAGS) --out build/review/crossings_$(1)_cmfb_loop
 	-$(SIGNOFF) sim $(CROSSINGS) bias_startup --corner $(1) --at temp=$(2) --at vdd=$(3) $(CROSSING_FLAGS) --out build/review/crossings_$(1)_bias_startup
 	-$(SIGNOFF) sim $(CROSSINGS) codes --corner $(1) $(CROSSING_FLAGS) --out build/review/crossings_$(1)_codes
 	-$(SIGNOFF) sim $(CROSSINGS) trim --corner $(1) --at temp=$(2) --at vdd=$(3) --at cload=1p,1.5p $(CROSSING_FLAGS) --out build/review/crossings_$(1)_trim

@@ -177,8 +177,11 @@ class Filter:
             sim.command("remcirc")
         self.sim = sim
         self.sim.load(deck(point, title, fixture, top, cells))
-        # KLU solves this netlist three times faster than Sparse; noise runs ask for Sparse themselves
+        # KLU solves this netlist three times faster than Sparse; noise runs ask for Sparse themselves.
+        # The direct Newton iteration never converges from zero here, so the operating point goes
+        # straight to gmin stepping.
         self.sim.command(f"option {solver or 'klu'}")
+        self.sim.command("option noopiter")
         self.code = None
         self.sweeps = 0
         self.f0_by_code = {}

@@ -26,7 +26,7 @@ The reference is a beta multiplier near weak inversion with both sides cascoded.
 
 The trim is a PMOS DAC of lvt W=4 L=8 units that sources straight into the tail diode (three copies of the unit tail), so each unit carries a third of the DAC current. The base is 27 units and a code step 2 units, binary over five bits. Each bit's units share one cascode, and a bit is switched at that cascode's gate: an NMOS pass device gives it the reference's cascode bias, and a PMOS pull-up takes it to vdd. No switch carries current, and every unit's drain sits at the reference diode's drain voltage. vbp is derived from vbn by five half-tail copies sinking from eight copies of the unit load, so each load carries 5/16 of its tail. Its precision does not matter, because the CMFB share trims the load current.
 
-The base and the code units are mirrored from separate reference diodes, each with its sink current less a bleed of VSG/R from vdd. The bleed falls with temperature, so a diode's current rises faster than the PTAT sink. The code reference bleeds more (460 um of poly against 1000 um), because the unit runs nearer moderate inversion at the top codes, where its gm needs a steeper current. Without that, f0 at a held code rose with temperature at the low codes and fell at the top codes by up to 5 % over the range.
+The base and the code units are mirrored from separate reference diodes, each with its sink current less a bleed of VSG/R from vdd. The bleed falls with temperature, so a diode's current rises faster than the PTAT sink. The code reference bleeds more (420 um of poly against 1000 um), because the unit runs nearer moderate inversion at the top codes, where its gm needs a steeper current. Without that, f0 at a held code rose with temperature at the low codes and fell at the top codes by up to 5 % over the range.
 
 A start-up assist pulls vbp down until vbn is up, because the tail copies alone slew the wider vbp line too slowly. Its detect device is wide enough to hold the assist off at code 0 at ff -20 C 1.98 V, where vbn is lowest, and the row startup_assist_off checks the current it leaves after each supply ramp.
 
