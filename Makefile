@@ -48,9 +48,9 @@ review-drift:
 	$(SIGNOFF) sim $(CONFIG) drift --corner tt --samples 0 -j 3 --out build/review/drift_tt
 	$(SIGNOFF) sim $(CONFIG) drift --corner ss --samples 0 -j 3 --out build/review/drift_ss
 	$(SIGNOFF) sim $(CONFIG) drift --corner ff --samples 0 -j 3 --out build/review/drift_ff
-# Mirror currents at 1.62, 1.8 and 1.98 V, at the code that each corner's drift run trimmed to
+# Mirror currents at 1.62, 1.8 and 1.98 V, at the code that each corner's drift run trimmed to (run review-drift first)
 drift_code = $$(sed -n 's/^code = //p' build/review/drift_$(1)/spec/drift/$(1)/command.log)
-review-chain: review-drift
+review-chain:
 	for corner in tt ss ff; do \
 		code=$(call drift_code,$$corner); \
 		$(SIGNOFF) sim $(CONFIG) chain --corner $$corner --at temp=27 --at code=$${code:?no trim code} --out build/review/chain_$$corner || exit 1; \
