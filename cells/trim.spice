@@ -16,8 +16,8 @@ vbase vcb iref_base dc 0
 * Same as the base reference with a larger bleed, so the code current rises faster with temperature.
 * The top codes run the unit nearer moderate inversion, where gm needs a steeper current.
 xrblc vdd pc vss sky130_fd_pr__res_high_po w=0.35 l=420
-xrc0 xc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=8 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ seven DAC units
-xrcc pc vcc xc vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xrc0 xc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.4 l=8 ad=7.656 as=7.656 pd=53.38 ps=53.38 $ 6.6 DAC units, which puts ss at code 31 near 4.22 MHz
+xrcc pc vcc xc vdd sky130_fd_pr__pfet_01v8_lvt w=26.4 l=1 ad=7.656 as=7.656 pd=53.38 ps=53.38
 xrxc pc vcc vss sky130_fd_pr__res_high_po w=0.35 l=40
 vcode vcc iref_code dc 0
 
