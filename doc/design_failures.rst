@@ -107,3 +107,13 @@ Bulk strap of a short device
 ----------------------------
 
 The first layout of the W=1 L=0.5 CMFB pair shorted vcmfb to vss, which LVS reported as the amplifier output on the substrate's net. The bulk strap drops from the centre of the guard ring's rail, and below L=0.8 its met2 overlaps the source and drain straps. It now drops outside the source for such devices.
+
+Start-up current ringing under the trapezoidal rule
+---------------------------------------------------
+
+With the redesigned reference, bias_startup read 30 us (not settled) at ss 85 C 1.62 V and ff 85 C 1.98 V after the 1 us ramp, while every node voltage had settled to its operating point. The reference current alternated by about 20 % from one time step to the next, at 50 ns and at 5 ns steps alike, and its mean equalled the operating point's current. That is the trapezoidal rule's undamped mode, not a circuit oscillation. The start-up transient now runs with Gear integration, which gives a flat current and settling times of 2.0 to 2.7 us at those points. The planted fault with the start-up device open still reads 30 us.
+
+Operating points ten times slower
+---------------------------------
+
+The redesigned reference took the operating point of the whole filter from 0.45 to 5.6 CPU s. The direct Newton iteration never converges from zero on the cascoded core and the self-biased cascodes, so every analysis went through gmin stepping, and the first clean-clone run took 42 minutes. Every bench but noise now uses KLU, which solves this netlist about three times faster than Sparse with the same figures to five digits, and goes straight to gmin stepping.

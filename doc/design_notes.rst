@@ -26,7 +26,7 @@ The reference is a beta multiplier near weak inversion with both sides cascoded.
 
 The trim is a PMOS DAC of lvt W=4 L=8 units that sources straight into the tail diode (three copies of the unit tail), so each unit carries a third of the DAC current. The base is 27 units and a code step 2 units, binary over five bits. Each bit's units share one cascode, and a bit is switched at that cascode's gate: an NMOS pass device gives it the reference's cascode bias, and a PMOS pull-up takes it to vdd. No switch carries current, and every unit's drain sits at the reference diode's drain voltage. vbp is derived from vbn by five half-tail copies sinking from eight copies of the unit load, so each load carries 5/16 of its tail. Its precision does not matter, because the CMFB share trims the load current.
 
-The base and the code units are mirrored from separate reference diodes, each with its sink current less a bleed of VSG/R from vdd. The bleed falls with temperature, so a diode's current rises faster than the PTAT sink. The code reference bleeds more (420 um of poly against 1000 um), because the unit runs nearer moderate inversion at the top codes, where its gm needs a steeper current. Without that, f0 at a held code rose with temperature at the low codes and fell at the top codes by up to 5 % over the range.
+The base and the code units are mirrored from separate reference diodes, each with its sink current less a bleed of VSG/R from vdd. The bleed falls with temperature, so a diode's current rises faster than the PTAT sink. The code reference bleeds more (420 um of poly against 1000 um) and is 6.6 units wide against the base reference's 10, because the unit runs nearer moderate inversion at the top codes, where its gm needs a steeper current. Without that, f0 at a held code rose with temperature at the low codes and fell at the top codes by up to 5 % over the range.
 
 A start-up assist pulls vbp down until vbn is up, because the tail copies alone slew the wider vbp line too slowly. Its detect device is wide enough to hold the assist off at code 0 at ff -20 C 1.98 V, where vbn is lowest, and the row startup_assist_off checks the current it leaves after each supply ramp.
 
@@ -35,13 +35,11 @@ With the redesigned chain the unit tail moves -0.2 % and +0.2 % between 1.62 and
 Open points at the corners
 --------------------------
 
-A second review of these changes worked the trim through mismatch and combined drift, and the rows f0_mismatch, bw_mismatch and cmfb_gain were added for what it found.
+A second review of the first circuit worked the trim through mismatch and combined drift, and the rows f0_mismatch, bw_mismatch and cmfb_gain were added for what it found. The redesigned reference and trim (attempts 4 to 7 below) closed the f0 rows. What stays open is listed in the pending file with its figures.
 
-- The bias, trim input and mirror chain is shared by all 160 units, so its mismatch moves every unit together. At ss about 6 in 16 samples still sit below 4.092 MHz at code 31, and the lowest lands 1.9 % short.
-- Temperature and supply drift add at a held code. At ss 85 C 1.62 V the drift is about -4 %, and at ff -20 C 1.62 V about -3.7 %, against the 2.0 % budget. With the landing error of a sample at the end of the range, f0 falls just under 3.8874 MHz, and the bandwidth under 2.2 MHz follows it.
-- At code 31 at 85 C 1.62 V the low-frequency gain of the common-mode loops of nodes 1 and 3 is 16.2 dB at ff and 19.5 dB at tt. The CMFB input pair's drain on vcmfb is 73 mV into triode at ff there (46 mV with the L=0.5 vcmfb devices), and the unit tails are within about 54 mV of triode, so their conductance reaches the node through the units that the node drives. Halving the output conductance of the vcmfb devices did not move the figure at ff. It needs more room between vcm and vcmfb, which the vcm replica and the CMFB amplifier set. A fast part does not use code 31.
-
-These are listed in the pending file with their figures. The fixes named for them are a lower supply sensitivity of the reference and trim chain, larger devices in that chain, and a trim range that reaches further at the top.
+- The drift table at a held code reaches -1.99 % at ss 85 C 1.62 V and -1.71 % at tt 85 C 1.62 V, against +-1.5 % of the trimmed f0. Its two parts, the curvature and the units' supply sensitivity hot, are described with the attempts.
+- At code 31 at 85 C 1.62 V the low-frequency gain of the common-mode loops of nodes 1 and 3 is 16.2 dB at ff and 19.5 dB at tt. The CMFB input pair's drain on vcmfb is about 70 mV into triode at ff there, and the unit tails are within about 60 mV of triode, so their conductance reaches the node through the units that the node drives. Halving the output conductance of the vcmfb devices did not move the figure at ff. It needs more room between vcm and vcmfb, which the vcm replica and the CMFB amplifier set, or less top-code current hot. A fast part does not use code 31.
+- For the same reason the CMFB input pair misses the 50 mV headroom rule at code 31 at 1.62 V (ss -20 C, ss 85 C and ff 85 C), see ``doc/review_runs.rst``.
 
 Drawn section1
 --------------
@@ -83,7 +81,12 @@ The redesign of the reference and trim chain, each judged first in a deck of the
 5. Wider unit loads on a 5/8 share with a 3/8 vcmfb share, for cmfb_gain (commit f539be3). The loops at ff 85 C 1.62 V went to -89 degrees, because the hotter top-code current of attempt 4 took the unit tails out of saturation.
 6. Core of four times the area with 24 degenerated devices and R raised 1.5 times, smaller self-bias drops, vcm's replica drop raised 19 % for the tails, bleeds of 1000 and 460 um (commit 7ca7263). u sigma 1.6 % at ss code 28. The drift runs (``doc/review_runs.rst``) gave -1.98 to +0.30 % at tt code 11, -2.46 to +0.24 % at ss code 28 and -1.44 to +1.05 % at ff code 1. The hot, low-supply corner of the table is outside +-1.5 % at tt and ss, and stays in the pending file with these figures. The rows f0 and f0_mismatch are judged by the clean-clone run in the README.
 
-The remaining drift is a curvature of about -1 % at both temperature ends at the mid and top codes, and 0.7 to 0.8 % more at 85 C and 1.62 V from the units. A reference current linear in temperature cannot give the convex current that a unit nearer moderate inversion needs for a flat gm, so a further step needs a curvature term in the code reference, or a unit whose S stays near 0.5 at the top codes.
+7. Code bleed of 420 um and a code reference of 6.6 units, which balances the hot and cold ends at the ss codes and brings ss at code 31 back to 4.219 MHz (commit e21ff63). The drift runs gave -1.71 to +0.23 % at tt code 11, -1.99 to +0.24 % at ss code 28 and -1.44 to +0.99 % at ff code 1. The hot, low-supply corner stays outside +-1.5 % at tt and ss and is open in the pending file.
+
+The remaining drift has two parts, each measured separately.
+
+- A curvature of about -1.25 % at both temperature ends at the ss codes and -0.4 to -0.9 % at tt. A development deck of one unit on an ideal tail current found the current that holds u flat at each temperature: its logarithm is close to linear in temperature at every level, with a slope of 0.32 %/C at 3 uA and 0.53 %/C at 12 uA and the same at every corner. Our base and code currents are linear in temperature, and the logarithm of a current that rises 0.5 %/C linearly falls about 2 % short of that at both ends, which the unit's S of 0.45 turns into about -1 % of f0. A further step needs an exponential term in the code reference.
+- 0.4 % more at 1.62 V at -20 and 27 C, and 0.7 % at 85 C, which the reference chain does not show (0.2 %). The wide unit loads sit closest to triode there, and their drain junctions and output conductance load the nodes more as vdd falls.
 
 Attempts on the common-mode loop gain and the section1 pole ratio
 -----------------------------------------------------------------
@@ -129,6 +132,9 @@ Attempts on the common-mode loop gain and the section1 pole ratio
         - 39.5
 
    The output conductance at a given L hardly depends on W, and the margin follows the gate area on the vcmfb line, so W=3 L=0.75 was kept. With the CMFB input pair at W=2 L=1 it left that pair 23 mV into triode at ss -20 C 1.62 V code 31, against 16.5 mV clear with L=0.5. The pair went to W=1 L=0.5 (24.5 mV clear there). In the whole filter with section1 extracted, cmfb_pm is at least 56.0 degrees (ff -20 C 1.98 V) and cmfb_gain rose to 19.5 dB at tt and 21.6 dB at ss at 85 C 1.62 V. At ff 85 C 1.62 V it stays at 16.2 dB, see the open points.
+
+6. vcmfb devices and CMFB diodes as pfet_01v8_lvt, to lift vcmfb by about 0.45 V for the CMFB input pair (schematic, ff and tt at 85 C 1.62 V). Every MOS kept at least 66 mV at ff 85 C 1.62 V code 31, but the lvt devices' output conductance at L=0.75 took cmfb_gain to 8.9 dB at ff and 11.8 dB at tt. Not kept.
+7. The first unit's 1/4 vcmfb share on W=2 L=0.5 with its six CMFB diodes, W=20 loads on the remaining 3/4 (schematic). cmfb_gain 14.6 dB at ff 85 C 1.62 V, the CMFB input pair still 35 mV into triode there, pole_ratio 2.979 at ss. Not kept, because it loses gain and does not free the pair.
 
 Behavioural model
 -----------------
