@@ -126,7 +126,7 @@ def limit_text(spec):
     return "reported"
 
 
-def characteristics(values_csv, run, output):
+def characteristics(values_csv, run, output, netlist="extracted section1, rest schematic"):
     entries = {}
     with open(need(values_csv)) as handle:
         for row in csv.DictReader(handle):
@@ -135,8 +135,7 @@ def characteristics(values_csv, run, output):
              ".. csv-table::", "   :header: Row, Limit, Worst, Where, Typical, Unit, Status, Source", ""]
     for spec in specification_rows():
         name, unit = spec["name"], spec.get("unit", "")
-        source = ("model against the transistors" if spec["figure"].startswith("model.")
-                  else "extracted section1, rest schematic")
+        source = "model against the transistors" if spec["figure"].startswith("model.") else netlist
         values = entries.get(name)
         if not values:
             lines.append(f'   {name}, {limit_text(spec)}, not measured, , , {unit}, open, "{source}"')
@@ -167,6 +166,7 @@ def main(argv=None):
     table.add_argument("values")
     table.add_argument("run", help="the run that made the table, named in the output")
     table.add_argument("output")
+    table.add_argument("--netlist", default="extracted section1, rest schematic", help="what the transistor rows simulated")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "curves":
@@ -176,7 +176,7 @@ def main(argv=None):
             codes(review, output)
             samples(review, output)
         else:
-            characteristics(arguments.values, arguments.run, arguments.output)
+            characteristics(arguments.values, arguments.run, arguments.output, arguments.netlist)
     except (DataError, OSError, KeyError, ValueError) as error:
         sys.exit(f"datasheet_data: {error}")
 

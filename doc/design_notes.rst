@@ -60,6 +60,8 @@ Benches
 
 Every bench is a Python command bench that drives one ngspice run through libngspice, so that a trim search and the figures after it share one mismatch draw. The inputs are 1 kOhm per side referred to the vcm pin, each output has the row's load (1 pF per side unless the row names another), and the trim pins are driven through 1 kOhm with 1 ns edges. In transients the pins rise 1 ns after the supply ramp ends, and each pin source carries the code in its pulse function, because a transient does not use a source's DC value.
 
+Every bench but noise solves with KLU, and its operating points go straight to gmin stepping, because the direct iteration never converges on the cascoded reference. Noise keeps Sparse, because KLU gives wrong .noise results, and the start-up transient uses Gear integration (see the design failures).
+
 The trim search runs at 27 C and 1.8 V with 91-point sweeps from 2 to 6.5 MHz, and a 241-point sweep from 0.5 to 12.5 MHz is the fallback where the band leaves it. Bisection needs at most seven sweeps. The bench then sets the run's temperature with ``option temp`` and its supply with ``alter``.
 
 The permitted output load is 0.5 to 1.5 pF per side, with no resistive load. The trim bench takes the load from the run's cload parameter and trims with it, and the rows f0_load and bw_load run it at both ends of that range.

@@ -379,19 +379,19 @@ The drawn filter was read as a design review (G1 to G4), one fresh review worked
      - blocker
      - Reference and trim chain redesigned (cascoded core and sinks, PMOS DAC into the tail diode, base and code currents of two temperature slopes, re-centred range).
      - row f0; ``make review-drift``
-     - See the README results of the clean-clone run. At ff the held drift is now positive cold (+0.4 to +1.1 % at code 1).
+     - Met: worst 4.0044 MHz (ff 85 C 1.62 V) in the clean-clone run named in the README, f0_mismatch 3.9552 MHz, f0_load 3.9744 MHz. At ff the held drift is now positive cold (+0.4 to +1.0 % at code 1).
    * - G2
      - The common-mode loop gain fell lower at crossings of the ranges than at the corners.
      - major
-     - Wider unit loads on a 5/8 share and a 3/8 vcmfb share with the CMFB diodes to match.
-     - row cmfb_gain at both temperature ends and supplies; crossing runs not repeated
-     - See the README results. The crossing runs were not repeated on the new cells (listed in the pending file).
+     - Wider unit loads on a 5/8 share and a 3/8 vcmfb share with the CMFB diodes to match, vcmfb devices L=0.75.
+     - row cmfb_gain at both temperature ends and supplies; ``make review-crossings`` with cmfb_loop at both ends of both ranges
+     - Not met at code 31 hot at low supply: 15.9 dB at ff and 19.3 dB at tt at 85 C 1.62 V, at least 21.4 dB elsewhere. In the pending file with its analysis. The crossing runs are in ``doc/review_runs.rst``.
    * - G3
      - CI took 34 to 35 minutes on 8 cores on a clean clone.
      - minor
-     - Time per bench measured (function 129 s, im3 87 s, bias_startup 55 s a point on one core). No run was shortened in this revision.
+     - Time per bench measured. KLU for every bench but noise, the operating point straight to gmin stepping, one AC run a phasor sign in the spot figures. No row, corner, sample or condition removed.
      - clean-clone ``.ci/run`` time
-     - Not fixed, listed in the pending file.
+     - 42 minutes before the change on the redesigned cells, about 17 minutes after (``doc/review_runs.rst``).
    * - G4
      - Node 1 carries about 0.8 pF of wiring a side that does not follow the MIM corner.
      - minor
@@ -403,37 +403,37 @@ The drawn filter was read as a design review (G1 to G4), one fresh review worked
      - blocker
      - Base 27 units, 2 a code step, binary, pins unchanged.
      - ``make review-codes``; row trim_reach
-     - ss code 31 4.224 MHz, ff code 0 3.886 MHz, monotonic at every corner.
+     - ss code 31 4.219 MHz, ff code 0 3.887 MHz, monotonic at every corner. trim_reach met (worst 4.1683 MHz).
    * - F2
      - Half of each drift span was booked, while f0 at tt fell at both temperature ends.
      - major
      - Each term is the largest one-direction change from the trim point. Base and code currents of separate slopes.
      - ``make review-drift`` at three corners
-     - A curvature of about -1 % at both ends remains at the mid and top codes (see P5).
+     - A curvature of about -1.25 % at both ends remains at the ss codes (see P5).
    * - F3
      - No room for a DAC cascode on vbp at ss -20 C 1.62 V, and bit switches in triode.
      - major
      - The DAC is PMOS (lvt) and sources into the tail diode, each bit cascoded and switched at its cascode gate, so no switch carries current. vbp is derived from vbn. No amplifier is added.
      - ``make review-chain``
-     - Unit tail current -0.14 % and +0.13 % at 1.62 and 1.98 V at tt (was -2.7 % and +2.5 %).
+     - Unit tail current -0.16 to -0.20 % and +0.14 to +0.18 % at 1.62 and 1.98 V at every corner (was -2.6 to -2.8 % and +2.4 to +2.6 %).
    * - F4
      - Lowering vcm's hot rise takes room from the tails, and more CMFB gain takes node 1's margin.
      - major
      - The fix went into the loads and the vcmfb share. vcm's hot rise was raised, not lowered (P3).
      - rows cmfb_gain, cmfb_pm, bias_startup
-     - See the README results.
+     - cmfb_pm at least 56.0 degrees. cmfb_gain not met hot at low supply (G2). Start-up within 5.3 us, assist off.
    * - F5
      - A re-centred base raises the top-code current hot.
      - major
      - Loads sized for it. Headroom read at the four points.
      - ``make review-headroom``
-     - See ``doc/review_runs.rst``.
+     - The loads keep their room. The CMFB input pair misses the 50 mV rule at code 31 at 1.62 V, listed in the pending file.
    * - P1
      - Mismatch of the shared chain: at ss code 31 two of 12 samples had u 6 and 8 % low (core current 7 to 10 % low with 75 mV across R, amplified by the bleeds), u sigma 2.9 %.
      - blocker
      - Core devices of four times the area, 24 devices on the degenerated side with R raised 1.5 times (about 115 mV across R), sinks of four times the area.
      - rows trim_reach, f0_mismatch, irr (16 samples a corner)
-     - u sigma 1.6 % over 8 samples at ss code 28 in the small deck. See the README results.
+     - u sigma 1.6 % over 8 samples at ss code 28 in the small deck. trim_reach, f0_mismatch and irr met with 16 samples a corner.
    * - P2
      - Hot, the self-biased cascodes of the core and of the trim references ran out of room (xpc2c 58 mV into triode at ff 85 C).
      - major
@@ -445,13 +445,13 @@ The drawn filter was read as a design review (G1 to G4), one fresh review worked
      - major
      - The vcm replica's PTAT drop raised by 19 %, so vcm rises about 60 mV more. The wide loads leave the room.
      - ``make review-headroom``; row cmfb_pm
-     - 85 mV in the small deck.
+     - At least 59 mV at ff 85 C 1.62 V code 31 in the whole filter. The higher vcm costs the CMFB input pair its room there (G2, F5).
    * - P4
      - The ff step from code 0 to 1 is 4.5 %, so a part there lands up to 2.25 % off.
      - minor
      - None. A larger base shortens the reach at ss, which F1 needs.
      - ``make review-codes``
-     - Largest step 4.48 % at ff, 4.50 % at ss.
+     - Largest step 4.5 % at every corner, code 0 to 1.
    * - P5
      - The temperature term is over 1.0 % at the codes that parts use.
      - minor

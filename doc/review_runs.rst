@@ -1,7 +1,7 @@
 Review runs
 ===========
 
-The make targets below were run once on the schematic with estimated wire loads, through ``signoff sim`` with the configuration ``signoff/bakshift.toml``. Each section names its target and gives what it printed. They hold no row, and CI does not run them.
+The make targets below were run through ``signoff sim`` with the configuration ``signoff/bakshift.toml``. The sections up to the error budget were run before the reference and trim were redesigned, on the schematic with estimated wire loads, and the sections from the reference and trim chain on were run on the redesigned cells with section1 extracted. Each section names its target, its cells and what it printed. They hold no row, and CI does not run them.
 
 Trim codes (R1)
 ---------------
@@ -656,7 +656,7 @@ The transistors' worst of 16 lies between the 50 % and 90 % points of the model'
 Reference and trim chain, mirror by mirror (F3)
 -----------------------------------------------
 
-The current of every mirror of the reference and trim chain at each corner's trimmed code and 27 C, with its change in % at 1.62 and 1.98 V against 1.8 V. One unit sits on the real bias and trim with its outputs held at vcm by an ideal servo in place of the CMFB, as in the unit bench. The tables of the earlier chain come from that deck run by a development script on the cells of commit c1c9ce6, at the codes that commit's drift runs trimmed to. The tables of the redesigned chain come from ``make review-chain`` (``signoff sim signoff/bakshift.toml chain --corner CORNER --at temp=27 --at code=CODE``) on the cells of commit 7ca7263, at the codes of the drift runs below.
+The current of every mirror of the reference and trim chain at each corner's trimmed code and 27 C, with its change in % at 1.62 and 1.98 V against 1.8 V. One unit sits on the real bias and trim with its outputs held at vcm by an ideal servo in place of the CMFB, as in the unit bench. The tables of the earlier chain come from that deck run by a development script on the cells of commit c1c9ce6, at the codes that commit's drift runs trimmed to. The tables of the redesigned chain come from ``make review-chain`` on the cells of commit 88a1c99, at the codes of the drift runs below.
 
 .. list-table:: Earlier chain, tt code 13
    :header-rows: 1
@@ -830,7 +830,7 @@ The current of every mirror of the reference and trim chain at each corner's tri
      - -0.10
      - +0.09
    * - code reference diode
-     - 2.6224
+     - 2.4864
      - -0.12
      - +0.11
    * - base units
@@ -838,45 +838,45 @@ The current of every mirror of the reference and trim chain at each corner's tri
      - -0.14
      - +0.13
    * - bit 0 units
-     - 0.8089
+     - 0.8134
      - -0.17
-     - +0.15
+     - +0.16
    * - bit 1 units
-     - 1.6180
+     - 1.6270
      - -0.17
-     - +0.15
+     - +0.16
    * - bit 2 units
      - off
      - 
      - 
    * - bit 3 units
-     - 6.4724
+     - 6.5084
      - -0.17
-     - +0.15
+     - +0.16
    * - bit 4 units
      - off
      - 
      - 
    * - vbn diode, one copy
-     - 6.2787
-     - -0.15
+     - 6.2952
+     - -0.16
      - +0.14
    * - vbp sink, one copy
-     - 2.9179
+     - 2.9256
      - -1.00
      - +0.91
    * - vbp diode, one copy
-     - 1.8237
+     - 1.8285
      - -1.00
      - +0.91
    * - unit tail
-     - 6.1890
+     - 6.2052
      - -0.17
      - +0.15
    * - unit load on vbp
-     - 1.8138
-     - -1.33
-     - +1.11
+     - 1.8186
+     - -1.34
+     - +1.12
 
 .. list-table:: Redesigned chain, ss code 28
    :header-rows: 1
@@ -906,9 +906,9 @@ The current of every mirror of the reference and trim chain at each corner's tri
      - -0.11
      - +0.10
    * - code reference diode
-     - 2.1365
+     - 2.0048
      - -0.14
-     - +0.12
+     - +0.13
    * - base units
      - 8.3475
      - -0.16
@@ -922,36 +922,36 @@ The current of every mirror of the reference and trim chain at each corner's tri
      - 
      - 
    * - bit 2 units
-     - 2.6077
+     - 2.5969
      - -0.19
-     - +0.17
+     - +0.18
    * - bit 3 units
-     - 5.2157
+     - 5.1941
      - -0.19
-     - +0.17
+     - +0.18
    * - bit 4 units
-     - 10.4317
+     - 10.3884
      - -0.19
-     - +0.17
+     - +0.18
    * - vbn diode, one copy
-     - 8.8676
+     - 8.8423
      - -0.18
-     - +0.16
+     - +0.17
    * - vbp sink, one copy
-     - 4.0705
+     - 4.0588
      - -1.00
      - +0.87
    * - vbp diode, one copy
-     - 2.5440
+     - 2.5367
      - -1.00
      - +0.87
    * - unit tail
-     - 8.6879
+     - 8.6635
      - -0.20
      - +0.18
    * - unit load on vbp
-     - 2.5298
-     - -1.34
+     - 2.5225
+     - -1.35
      - +1.08
 
 .. list-table:: Redesigned chain, ff code 1
@@ -982,7 +982,7 @@ The current of every mirror of the reference and trim chain at each corner's tri
      - -0.09
      - +0.08
    * - code reference diode
-     - 3.2943
+     - 3.1487
      - -0.11
      - +0.10
    * - base units
@@ -990,7 +990,7 @@ The current of every mirror of the reference and trim chain at each corner's tri
      - -0.13
      - +0.12
    * - bit 0 units
-     - 1.0239
+     - 1.0374
      - -0.15
      - +0.14
    * - bit 1 units
@@ -1000,46 +1000,46 @@ The current of every mirror of the reference and trim chain at each corner's tri
    * - bit 2 units
      - 0.0012
      - -6.51
-     - +6.50
+     - +6.51
    * - bit 3 units
      - 0.0025
      - -6.51
-     - +6.50
+     - +6.51
    * - bit 4 units
      - 0.0050
      - -6.51
-     - +6.50
+     - +6.51
    * - vbn diode, one copy
-     - 4.3965
+     - 4.4010
      - -0.14
      - +0.13
    * - vbp sink, one copy
-     - 2.0746
+     - 2.0767
      - -1.04
      - +0.97
    * - vbp diode, one copy
-     - 1.2966
+     - 1.2979
      - -1.04
      - +0.97
    * - unit tail
-     - 4.3555
+     - 4.3599
      - -0.16
      - +0.14
    * - unit load on vbp
-     - 1.2897
+     - 1.2910
      - -1.38
      - +1.18
 
 - In the earlier chain the core moved 1.1 % over the supply range, the bleed on the trim input diode made it 1.6 %, and the NMOS DAC, whose drains rode on vbp, took the tail to 2.6 to 2.8 %.
 - In the redesigned chain the unit tail moves -0.16 to -0.20 % at 1.62 V and +0.14 to +0.18 % at 1.98 V at every corner. Only the vbp branch, which sets the load share that the CMFB trims, still follows vdd by about 1 %.
-- At ff the off bits leak about 9 nA in all, 0.07 % of the DAC current.
+- At ff the off bits leak a few nA in all, under 0.1 % of the DAC current.
 
 Drift at a held code, redesigned chain
 --------------------------------------
 
-``signoff sim signoff/bakshift.toml drift --corner tt,ss,ff --samples 0 -j 3`` on the cells of commit 7ca7263, with the extracted section1. Changes in % of the trimmed f0 at 27 C and 1.8 V.
+``make review-drift`` on the cells of commit 88a1c99, with the extracted section1. Changes in % of the trimmed f0 at 27 C and 1.8 V.
 
-.. list-table:: tt, code 11, 4.1244 MHz at 27 C and 1.8 V
+.. list-table:: tt, code 11, 4.1299 MHz at 27 C and 1.8 V
    :header-rows: 1
 
    * - Temperature
@@ -1048,27 +1048,27 @@ Drift at a held code, redesigned chain
      - 1.98 V
      - Supply span
    * - -20 C
-     - -0.30 %
-     - +0.05 %
-     - +0.30 %
-     - 0.61 %
+     - -0.76 %
+     - -0.40 %
+     - -0.16 %
+     - 0.60 %
    * - 27 C
      - -0.39 %
      - +0.00 %
      - +0.23 %
      - 0.62 %
    * - 85 C
-     - -1.98 %
-     - -1.31 %
-     - -1.05 %
-     - 0.93 %
+     - -1.71 %
+     - -1.01 %
+     - -0.75 %
+     - 0.96 %
    * - Temperature span
-     - 1.68 %
-     - 1.36 %
-     - 1.36 %
+     - 1.32 %
+     - 1.01 %
+     - 0.98 %
      - 
 
-.. list-table:: ss, code 28, 4.1007 MHz at 27 C and 1.8 V
+.. list-table:: ss, code 28, 4.0962 MHz at 27 C and 1.8 V
    :header-rows: 1
 
    * - Temperature
@@ -1077,27 +1077,27 @@ Drift at a held code, redesigned chain
      - 1.98 V
      - Supply span
    * - -20 C
-     - -0.78 %
-     - -0.40 %
-     - -0.13 %
-     - 0.65 %
+     - -1.61 %
+     - -1.24 %
+     - -0.99 %
+     - 0.62 %
    * - 27 C
      - -0.41 %
      - +0.00 %
      - +0.24 %
      - 0.65 %
    * - 85 C
-     - -2.46 %
-     - -1.78 %
-     - -1.52 %
-     - 0.94 %
+     - -1.99 %
+     - -1.29 %
+     - -1.03 %
+     - 0.96 %
    * - Temperature span
-     - 2.05 %
-     - 1.78 %
-     - 1.77 %
+     - 1.58 %
+     - 1.29 %
+     - 1.27 %
      - 
 
-.. list-table:: ff, code 1, 4.0604 MHz at 27 C and 1.8 V
+.. list-table:: ff, code 1, 4.0631 MHz at 27 C and 1.8 V
    :header-rows: 1
 
    * - Temperature
@@ -1106,45 +1106,136 @@ Drift at a held code, redesigned chain
      - 1.98 V
      - Supply span
    * - -20 C
-     - +0.44 %
-     - +0.80 %
-     - +1.05 %
-     - 0.61 %
+     - +0.39 %
+     - +0.74 %
+     - +0.99 %
+     - 0.60 %
    * - 27 C
-     - -0.41 %
+     - -0.42 %
      - +0.00 %
      - +0.24 %
      - 0.65 %
    * - 85 C
      - -1.44 %
-     - -0.62 %
-     - -0.31 %
-     - 1.13 %
+     - -0.58 %
+     - -0.27 %
+     - 1.17 %
    * - Temperature span
-     - 1.88 %
-     - 1.42 %
-     - 1.36 %
+     - 1.83 %
+     - 1.32 %
+     - 1.26 %
      - 
 
-- At ff f0 now rises cold (+0.44 to +1.05 % at -20 C), where the earlier chain lost 3.6 %, so the binding point of the row f0 moved away.
-- The supply span is 0.6 % at -20 and 27 C and 0.9 to 1.1 % at 85 C. The reference chain alone moves 0.3 %, so the rest comes from the units at low supply hot, where the loads and tails have the least room.
-- Hot, f0 falls 0.6 to 1.8 % at 1.8 V at the mid and top codes. With the 0.7 to 0.8 % that low supply adds there, ss at code 28 reaches -2.46 % and tt at code 11 -1.98 %, outside +-1.5 %. The ff, tt and ss codes that the development deck of one unit covered showed the same shape, a curvature of about -1 % at both ends at the mid and top codes.
-- The first cut of the redesign (commit 484f8ad, the earlier unit loads) gave -1.10 to +0.16 % at tt code 11, -1.74 to +0.19 % at ss code 28 and -0.42 to +0.54 % at ff code 1.
+- At ff f0 now rises cold (+0.4 to +1.0 % at -20 C), where the earlier chain lost 3.6 %, so the old binding point of the row f0 moved away.
+- The supply span is 0.6 % at -20 and 27 C and 1.0 to 1.2 % at 85 C. The reference chain alone moves 0.35 %, so the rest comes from the units at low supply hot, where the loads and tails have the least room.
+- Hot, f0 falls 0.6 to 1.3 % at 1.8 V, and cold the ss code falls 1.2 %. With the 0.4 to 0.7 % that low supply adds, ss at code 28 reaches -1.99 % and tt at code 11 -1.71 % at 85 C 1.62 V, outside +-1.5 %.
+- The first cut of the redesign (commit 484f8ad, the earlier unit loads) gave -1.10 to +0.16 % at tt code 11, -1.74 to +0.19 % at ss code 28 and -0.42 to +0.54 % at ff code 1. Commit 7ca7263 (wide loads, vcm raised) gave -1.98 to +0.30 %, -2.46 to +0.24 % and -1.44 to +1.05 %.
 
 Trim codes, redesigned chain
 ----------------------------
 
-``signoff sim signoff/bakshift.toml codes --corner ff,ss,tt -j 3`` on the cells of commit 7ca7263: monotonic at every corner, f0 at code 0 3.886 MHz at ff, 2.953 MHz at tt and 2.291 MHz at ss, at code 31 7.029, 5.404 and 4.224 MHz. The largest step is 4.48 % at ff, 4.53 % at tt and 4.50 % at ss, all from code 0 to 1, and the smallest 0.91 to 0.96 %.
+``signoff sim signoff/bakshift.toml codes`` on the cells of commit 88a1c99: monotonic at every corner. f0 at code 0 is 3.887 MHz at ff, 2.953 MHz at tt and 2.291 MHz at ss, and at code 31 7.057, 5.414 and 4.219 MHz. The largest step is 4.48 to 4.55 %, from code 0 to 1, and the smallest 0.91 to 0.96 %.
 
-Common-mode loops hot at low supply, redesigned chain
------------------------------------------------------
+Unit at the end codes, redesigned chain
+---------------------------------------
 
-``signoff sim signoff/bakshift.toml cmfb_loop --corner ff,tt,ss --at temp=85 --at vdd=1.62 -j 3`` on the cells of commit 7ca7263: phase margin 71.3, 71.2 and 71.7 degrees and low-frequency gain 16.2, 18.7 and 20.4 dB at ff, tt and ss. Before the vcm replica's drop was raised (commit f539be3, first cut of the chain), the loops at ff 85 C 1.62 V code 31 had -89 degrees, because the unit tails, at 16.9 uA, ran out of room and the node's common-mode gain changed sign.
+``make review-unit`` on the cells of commit 88a1c99:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Code
+     - Tail
+     - u
+     - S
+     - Phase at 5 MHz
+     - IM3
+   * - ss -20 C 1.62 V
+     - 0
+     - 2.28 uA
+     - 8.03 uS
+     - 0.63
+     - -0.33 deg
+     - -46.7 dBc
+   * - ss -20 C 1.62 V
+     - 31
+     - 7.03 uA
+     - 14.80 uS
+     - 0.46
+     - -0.19 deg
+     - -59.0 dBc
+   * - ff 85 C 1.98 V
+     - 0
+     - 4.83 uA
+     - 10.73 uS
+     - 0.51
+     - -0.25 deg
+     - -56.7 dBc
+   * - ff 85 C 1.98 V
+     - 31
+     - 17.86 uA
+     - 18.77 uS
+     - 0.36
+     - -0.16 deg
+     - -74.3 dBc
+   * - ff -20 C 1.62 V
+     - 0
+     - 3.40 uA
+     - 10.83 uS
+     - 0.58
+     - -0.25 deg
+     - -49.1 dBc
+   * - ff -20 C 1.62 V
+     - 31
+     - 11.54 uA
+     - 19.97 uS
+     - 0.43
+     - -0.15 deg
+     - -63.6 dBc
+
+The excess phase stays within 0.3 degrees at 5 MHz except at code 0 at ss (0.33 degrees), a code that a slow part does not use. S is 0.36 to 0.46 at the top codes, so the top-code steps stay near 1 %.
+
+Headroom, redesigned chain
+--------------------------
+
+``make review-headroom`` on the cells of commit 88a1c99, the smallest VDS - VDSat of every MOS at the end of a power-up transient:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Smallest VDS - VDSat
+     - Device
+     - Next block
+   * - ss -20 C 1.62 V, code 31
+     - 25.4 mV
+     - CMFB input device on vcmfb (xm2), every node
+     - 88.7 mV, bias core
+   * - ff 85 C 1.98 V, code 0
+     - 150.5 mV
+     -
+     -
+   * - ss 85 C 1.62 V, code 31
+     - -25.8 mV
+     - CMFB input device on vcmfb (xm2)
+     - 89.3 mV, section1 units
+   * - ff 85 C 1.62 V, code 31
+     - -73.8 mV
+     - CMFB input pair (xm2, then xm1 at -21.6 mV)
+     - 48.2 mV, unit tails
+
+The CMFB input pair misses the 50 mV rule at code 31 at 1.62 V, and the unit tails just miss it at ff 85 C 1.62 V. vcm rises about 60 mV more hot than in the first circuit, for the tails, and vcmfb sits one PMOS VSG below vdd, so the pair is squeezed between the two. The earlier chain had 105.7 mV (ss -20 C) and 52.8 mV (ff 85 C, the loads) at these points.
+
+Common-mode loops, redesigned chain
+-----------------------------------
+
+Row cmfb_loop in the clean-clone run named in the README: phase margin 56.0 to 66.2 degrees over the corners and both ends of both ranges, low-frequency gain 27.2 to 34.0 dB everywhere except 85 C 1.62 V, where it is 15.9 dB at ff, 19.3 dB at tt and 21.4 dB at ss, all at code 31. Before the vcm replica's drop was raised (commit f539be3, first cut of the chain), the loops at ff 85 C 1.62 V code 31 had -89 degrees, because the unit tails, at 16.9 uA, ran out of room and the node's common-mode gain changed sign.
 
 Mismatch of the shared chain, small deck (P1)
 ---------------------------------------------
 
-One unit on the real bias and trim at ss code 28, with the mismatch switch of the corner's header on and seeds 1 to 12 (8 for the final cells), by a development script. u at 27 C and 1.8 V and its change at -20 and 85 C at 1.62 V:
+One unit on the real bias and trim at ss code 28, with the mismatch switch of the corner's header on and seeds 1 to 12 (8 for commit 7ca7263), by a development script. u at 27 C and 1.8 V and its change at -20 and 85 C at 1.62 V:
 
 .. list-table::
    :header-rows: 1
@@ -1170,4 +1261,126 @@ One unit on the real bias and trim at ss code 28, with the mismatch switch of th
      - 1.80 %
      - 0.67 and 0.46 %
 
-The rows trim_reach, f0_mismatch and irr judge the whole filter with 16 samples a corner.
+The rows trim_reach, f0_mismatch and irr judge the whole filter with 16 samples a corner, and all three are met.
+
+CI time (G3)
+------------
+
+Time of every bench point in the clean-clone runs, summed over its points (seconds of a point's wall time with eight points running at once):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Points
+     - Sparse, commit 7ca7263
+     - KLU, commit e21ff63
+   * - trim
+     - 147
+     - 5544 s
+     - 2069 s
+   * - irr
+     - 48
+     - 3352 s
+     - 1206 s
+   * - cmfb_loop
+     - 12
+     - 1360 s
+     - 536 s
+   * - bias_startup
+     - 12
+     - 1061 s
+     - 547 s
+   * - im3
+     - 9
+     - 1032 s
+     - 466 s
+   * - model
+     - 3
+     - 423 s
+     - 100 s
+   * - function
+     - 3
+     - 402 s
+     - 224 s
+   * - noise
+     - 6
+     - 200 s
+     - 170 s
+   * - cmfb_inputs_exchanged (fault)
+     - 12
+     - 1413 s
+     - not run (patch did not apply)
+   * - bias_startup_open (fault)
+     - 12
+     - 623 s
+     - 386 s
+   * - section2_cross_units_dropped (fault)
+     - 3
+     - 226 s
+     - 94 s
+   * - all
+     -
+     - 15636 s
+     - 5798 s
+
+The redesigned cells first took 42 minutes of wall time for the whole ``.ci/run`` (commit 7ca7263), because every operating point of the whole filter went through gmin stepping at about 5.6 CPU s against 0.45 s on the first circuit. The runs are shortened without removing a row, corner, sample or condition:
+
+- Every bench but noise uses KLU (noise keeps Sparse, because KLU gives wrong .noise results). The figures agree with Sparse to five digits (trim at tt 27 C 1.8 V: 4.1244 MHz, 2.4573 MHz, code 11 with both).
+- The operating point goes straight to gmin stepping, because the direct iteration never converges on this netlist. That saves about 20 % of each analysis.
+- The spot figures of irr and budget read both outputs from one AC run a phasor sign, which halves their AC runs.
+
+The trim and irr points are now 2.7 times faster, the transient benches 1.8 to 2.2 times. The clean-clone ``.ci/run`` of commit e21ff63 took 15.8 minutes on 8 cores, with the CMFB fault's patch failing to apply (since mended), whose 12 points add about 1.5 minutes. The final clean-clone run is named in the README.
+
+Crossings, redesigned chain
+---------------------------
+
+``make review-crossings`` on the cells of commit 88a1c99, with the common-mode loops read at both temperature ends and both supply ends at each crossing. xs_cold is slow transistors with low resistors and capacitors at -20 C and 1.62 V, xf_hot_rc fast transistors with high resistors and capacitors at 85 C and 1.62 V, and xf_hot fast transistors with typical passives at 85 C and 1.62 V. The trim runs hold the crossing's own temperature and supply, and headroom takes the code that the trim at 1 pF chose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - xs_cold
+     - xf_hot_rc
+     - xf_hot
+   * - trim, f0 at 1 pF and 1.5 pF (code)
+     - 4.0959 and 4.0650 MHz (4)
+     - 3.9935 and 4.0210 MHz (19, 20)
+     - 3.9930 and 4.0564 MHz (8, 9)
+   * - codes, f0 at code 0 and 31, largest step
+     - 3.574 and 6.350 MHz, 4.16 %
+     - 2.493 and 4.688 MHz, 4.90 %
+     - 3.074 and 5.690 MHz, 4.73 %
+   * - cmfb_loop, margin and gain at -20 C 1.62 V
+     - 63.3 deg, 27.0 dB
+     - 63.7 deg, 29.9 dB
+     - 62.2 deg, 28.8 dB
+   * - cmfb_loop at -20 C 1.98 V
+     - 57.4 deg, 32.7 dB
+     - 59.9 deg, 34.0 dB
+     - 58.0 deg, 33.3 dB
+   * - cmfb_loop at 85 C 1.62 V
+     - 68.1 deg, 15.1 dB
+     - 64.5 deg, 22.3 dB
+     - 64.0 deg, 19.7 dB
+   * - cmfb_loop at 85 C 1.98 V
+     - 57.5 deg, 27.0 dB
+     - 59.5 deg, 30.1 dB
+     - 57.8 deg, 29.0 dB
+   * - bias_startup
+     - 3.67 us
+     - 2.76 us
+     - 2.49 us
+   * - unit at codes 0 and 31: S, phase at 5 MHz
+     - 0.59 and 0.44, -0.27 and -0.16 deg
+     - 0.54 and 0.37, -0.30 and -0.18 deg
+     - 0.53 and 0.37, -0.27 and -0.17 deg
+   * - headroom at the trimmed code
+     - 9.7 mV, CMFB xm2 (next 93.7 mV)
+     - 12.7 mV, CMFB xm2 (next 141.7 mV)
+     - 12.8 mV, CMFB xm2 (next 144.5 mV)
+
+- f0 holds at every crossing, within 2.5 % of 4.092 MHz, and the reference starts within 3.7 us.
+- The common-mode loops keep at least 57 degrees. Their gain misses 20 dB at 85 C 1.62 V at code 31 at xs_cold (15.1 dB) and xf_hot (19.7 dB), the same point as the row cmfb_gain.
+- The CMFB input device on vcmfb misses the 50 mV rule at 1.62 V at every crossing, at the code the part uses. It is in the pending file with the corner figures.

@@ -65,3 +65,11 @@ def test_a_row_with_no_values_is_open(tmp_path):
 def test_a_missing_values_table_fails(tmp_path):
     with pytest.raises(data.DataError):
         data.characteristics(tmp_path / "none.csv", "test run", tmp_path / "table.rst")
+
+
+def test_the_netlist_label_reaches_the_transistor_rows_only(tmp_path):
+    output = tmp_path / "table.rst"
+    data.characteristics(table(tmp_path, ["irr,tt sample 1,44.1,dB,x", "model_f0,tt,0.03,%,x"]), "test run", output,
+                         netlist="schematic")
+    assert row(output.read_text(), "irr").endswith('"schematic"')
+    assert row(output.read_text(), "model_f0").endswith('"model against the transistors"')
