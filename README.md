@@ -16,38 +16,38 @@ Bakshift is a third-order Butterworth complex (polyphase) Gm-C bandpass filter f
 
 ## Results
 
-The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a clean clone of commit 2baa4a9, with an empty HOME, which took about 34 minutes on 8 cores. Clean clones of commit 5160a93 (a table test merged) and e545a74 (bench helpers shared, figures unchanged) gave the same tables in 26 and 35 minutes. Every row of the whole filter simulates section1 drawn and extracted (capacitance only), with the other blocks as schematics with estimated wire loads. The model row compares the Verilog-A model, with its parameters from block simulations at the same corner, against the same transistors. The status words are shortened from the command's, which adds "on the schematic" in this configuration because those other blocks are schematics. `signoff run signoff/bakshift.toml` ended in SIGNOFF OPEN: the rows f0, f0_mismatch and cmfb_gain miss and are listed in `signoff/pending` with their reasons, and its three planted faults were caught (the model fault by model_f0 at 5.47 to 5.49 %). `signoff run signoff/section1.toml` ended in SIGNOFF PASS, with its layout fault caught. The schematic figures beside these are in `doc/layout_results.rst`, and `doc/datasheet.rst` gives them as a datasheet.
+The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a clean clone of commit a6402e9, with an empty HOME, which took 18.5 minutes on 8 cores. Every row of the whole filter simulates section1 drawn and extracted (capacitance only), with the other blocks as schematics with estimated wire loads; the model row compares the Verilog-A model with the same transistors. `signoff run signoff/bakshift.toml` ended in SIGNOFF OPEN: only the own row cmfb_gain misses and is listed in `signoff/pending` with its reason, every row of the specification is met, and its three planted faults were caught. `signoff run signoff/section1.toml` ended in SIGNOFF PASS with its layout fault caught. The schematic figures beside these are in `doc/layout_results.rst`, and `doc/datasheet.rst` gives them as a datasheet. Only a last line of SIGNOFF PASS from `signoff` is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Centre frequency after trim, held across supply and temperature | at least 3.8874, at most 4.2966 | 3.8866 | MHz | ff temp=-20 vdd=1.62 | 3.8866 | 4.1899 | missed, pending |
-| -3 dB bandwidth after trim | at least 2.2 | 2.2992 | MHz | ss temp=85 vdd=1.62 | 2.2992 | 2.5175 | met |
-| Centre frequency before trim, at the nominal code, 27 C and 1.8 V; its spread over corners is reported | no limit | 4.0555 | MHz | tt temp=-20 vdd=1.62 | 3.2091 | 5.2483 | measured (stretch) |
-| Image rejection, response at +4.092 MHz against -4.092 MHz, after trim, worst of the mismatch run | at least 30 | 44.033 | dB | ss sample 1 | 44.033 | 47.363 | met |
-| Image rejection, stretch goal | at least 35 | 44.033 | dB | ss sample 1 | 44.033 | 47.363 | met (stretch) |
-| Integrated differential output noise, 2.9 to 5.3 MHz, from .noise | at most 200 | 102.18 | uVrms | ff temp=85 | 82.448 | 102.18 | met |
-| Two-tone IM3, quadrature tones at 3.7 and 4.3 MHz of 50 mVpp differential each, low supply | at most -35 | -51.045 | dBc | ff vdd=1.62 | -51.832 | -51.045 | met |
-| Power at typical, 1.8 V, 27 C, after trim, from a transient | at most 3 | 1.9601 | mW | tt | 1.9601 | 1.9601 | met |
-| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at typical | at least 30 | 47.73 | dB | tt | 47.73 | 47.73 | met |
-| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at every corner | at least 30 | 47.576 | dB | ff | 47.576 | 47.73 | met |
-| Phase margin of each common-mode feedback loop, with its node's real load | at least 45 | 67.374 | deg | ff temp=-20 vdd=1.98 | 67.374 | 72.745 | met |
-| Constant-gm bias start-up: time from the supply ramp's end until its current settles within 2 % | at most 20 | 2.1805 | us | ss temp=-20 vdd=1.62 | 0.68 | 2.1805 | met |
-| Verilog-A model against transistors on centre frequency, same corner (model) | at most 1.5 | 0.049645 | % | ss | 0.028193 | 0.049645 | met |
-| Two-tone IM3 as the im3 row, at both ends of the temperature range on every process corner, code held from the 27 C trim | at most -35 | -42.263 | dBc | ff temp=-20 vdd=1.62 | -62.633 | -42.263 | met |
-| Trimmed f0 of every mismatch sample at 27 C and 1.8 V, within 2.5 % of 4.092 MHz, so no sample runs out of trim range | at least 3.9897, at most 4.1943 | 4.01 | MHz | ss sample 2 | 4.01 | 4.1649 | met |
-| Centre frequency after trim in every mismatch sample, at both ends of the temperature range, low supply and the largest permitted load | at least 3.8874, at most 4.2966 | 3.8516 | MHz | ff cload=1.5p temp=-20 vdd=1.62 sample 11 | 3.8516 | 4.1319 | missed, pending |
-| -3 dB bandwidth after trim in every mismatch sample, at the same points as f0_mismatch | at least 2.2 | 2.2494 | MHz | ss cload=1.5p temp=85 vdd=1.62 sample 11 | 2.2494 | 2.4557 | met |
-| Low-frequency gain of each common-mode loop, at least 20 dB, so the loop still regulates where the margin is read | at least 20 | 11.779 | dB | ff temp=85 vdd=1.62 | 11.779 | 29.694 | missed, pending |
-| Current left in the bias start-up device and the trim start-up assist after each supply ramp, at code 0 | at most 10 | 0.0030963 | nA | ff temp=85 vdd=1.98 | 2.7414e-07 | 0.0030963 | met |
-| Centre frequency after trim with 0.5 pF and 1.5 pF per output side, the ends of the permitted load, trimmed with the same load | at least 3.8874, at most 4.2966 | 3.9144 | MHz | ff cload=0.5p temp=-20 vdd=1.62 | 3.9144 | 4.2137 | met |
-| -3 dB bandwidth after trim at the ends of the permitted load | at least 2.2 | 2.2985 | MHz | ss cload=1.5p temp=85 vdd=1.62 | 2.2985 | 2.5392 | met |
+| Centre frequency after trim, held across supply and temperature | at least 3.8874, at most 4.2966 | 4.0044 | MHz | ff temp=85 vdd=1.62 | 4.0044 | 4.1392 | met on the schematic |
+| -3 dB bandwidth after trim | at least 2.2 | 2.3647 | MHz | ss temp=85 vdd=1.62 | 2.3647 | 2.4839 | met on the schematic |
+| Centre frequency before trim, at the nominal code, 27 C and 1.8 V; its spread over corners is reported | no limit | 4.2935 | MHz | tt temp=-20 vdd=1.62 | 3.3312 | 5.6268 | measured on the schematic (stretch) |
+| Image rejection, response at +4.092 MHz against -4.092 MHz, after trim, worst of the mismatch run | at least 30 | 43.403 | dB | ss sample 3 | 43.403 | 47.933 | met on the schematic |
+| Image rejection, stretch goal | at least 35 | 43.403 | dB | ss sample 3 | 43.403 | 47.933 | met on the schematic (stretch) |
+| Integrated differential output noise, 2.9 to 5.3 MHz, from .noise | at most 200 | 105.39 | uVrms | ff temp=85 | 86.291 | 105.39 | met on the schematic |
+| Two-tone IM3, quadrature tones at 3.7 and 4.3 MHz of 50 mVpp differential each, low supply | at most -35 | -51.459 | dBc | ff vdd=1.62 | -52.493 | -51.459 | met on the schematic |
+| Power at typical, 1.8 V, 27 C, after trim, from a transient | at most 3 | 2.0784 | mW | tt | 2.0784 | 2.0784 | met on the schematic |
+| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at typical | at least 30 | 47.539 | dB | tt | 47.539 | 47.539 | met on the schematic |
+| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at every corner | at least 30 | 47.539 | dB | tt | 47.539 | 47.819 | met on the schematic |
+| Phase margin of each common-mode feedback loop, with its node's real load | at least 45 | 56.017 | deg | ff temp=-20 vdd=1.98 | 56.017 | 66.191 | met on the schematic |
+| Constant-gm bias start-up: time from the supply ramp's end until its current settles within 2 % | at most 20 | 5.2235 | us | ss temp=-20 vdd=1.62 | 1.4073 | 5.2235 | met on the schematic |
+| Verilog-A model against transistors on centre frequency, same corner (model) | at most 1.5 | 0.27978 | % | ss | 0.034349 | 0.27978 | met on the schematic |
+| Two-tone IM3 as the im3 row, at both ends of the temperature range on every process corner, code held from the 27 C trim | at most -35 | -43.391 | dBc | ff temp=-20 vdd=1.62 | -63.612 | -43.391 | met on the schematic |
+| Trimmed f0 of every mismatch sample at 27 C and 1.8 V, within 2.5 % of 4.092 MHz, so no sample runs out of trim range | at least 3.9897, at most 4.1943 | 4.1683 | MHz | ff sample 5 | 4.0239 | 4.1683 | met on the schematic |
+| Centre frequency after trim in every mismatch sample, at both ends of the temperature range, low supply and the largest permitted load | at least 3.8874, at most 4.2966 | 3.9552 | MHz | ff cload=1.5p temp=85 vdd=1.62 sample 11 | 3.9552 | 4.1857 | met on the schematic |
+| -3 dB bandwidth after trim in every mismatch sample, at the same points as f0_mismatch | at least 2.2 | 2.3337 | MHz | ss cload=1.5p temp=85 vdd=1.62 sample 5 | 2.3337 | 2.5183 | met on the schematic |
+| Low-frequency gain of each common-mode loop, at least 20 dB, so the loop still regulates where the margin is read | at least 20 | 15.903 | dB | ff temp=85 vdd=1.62 | 15.903 | 34.043 | missed on the schematic |
+| Current left in the bias start-up device and the trim start-up assist after each supply ramp, at code 0 | at most 10 | 0.0034793 | nA | ff temp=85 vdd=1.98 | 3.1514e-07 | 0.0034793 | met on the schematic |
+| Centre frequency after trim with 0.5 pF and 1.5 pF per output side, the ends of the permitted load, trimmed with the same load | at least 3.8874, at most 4.2966 | 3.9744 | MHz | ff cload=1.5p temp=85 vdd=1.62 | 3.9744 | 4.1322 | met on the schematic |
+| -3 dB bandwidth after trim at the ends of the permitted load | at least 2.2 | 2.3464 | MHz | ss cload=1.5p temp=85 vdd=1.62 | 2.3464 | 2.4835 | met on the schematic |
 
 Section1 alone, drawn and extracted:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Centre of section1's complex pole, the peak of its I response to a +f input with the node 2 inputs at vcm, after trim at 27 C and 1.8 V, held at the corner's supply and temperature | at least 3.8874, at most 4.2966 | 4.1185 | MHz | ff | 4.0728 | 4.1185 | met |
-| Centre of section1's pole over its half bandwidth at the trim point, within 2 % of the schematic's figure at every corner | at least 2.947, at most 3.055 | 2.9848 |  | ss | 2.9848 | 3.0043 | met |
+| Centre of section1's complex pole, the peak of its I response to a +f input with the node 2 inputs at vcm, after trim at 27 C and 1.8 V, held at the corner's supply and temperature | at least 3.8874, at most 4.2966 | 4.0023 | MHz | ss | 4.0023 | 4.0771 | met |
+| Centre of section1's pole over its half bandwidth at the trim point, within 2 % of the schematic's figure at every corner | at least 2.947, at most 3.055 | 3.0149 |  | ff | 2.9902 | 3.0149 | met |
 
 ## Pins
 
@@ -56,7 +56,7 @@ Section1 alone, drawn and extracted:
 | iin_p, iin_n, qin_p, qin_n | input | I and Q IF inputs, common mode at vcm; the wanted side has Q lagging I by 90 degrees |
 | iout_p, iout_n, qout_p, qout_n | output | filtered I and Q at node 3, common mode at vcm; load 0.5 to 1.5 pF per side, capacitive only |
 | t0 to t4 | input | trim code, t4 the most significant bit, CMOS levels |
-| vcm | output | common-mode reference, about 1.19 V at typical; capacitive load up to 10 pF, DC load below 40 nA |
+| vcm | output | common-mode reference, about 1.28 V at typical; capacitive load up to 10 pF, DC load below 40 nA |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The outputs are the last ladder node itself, so their load is part of C3. The trim must be run with the product's own output load, and the trim bench is run at both ends of the permitted range.
