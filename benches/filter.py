@@ -228,7 +228,11 @@ class Filter:
         self.sim.command(f"ac lin {points} {start:g} {stop:g}")
         self.sweeps += 1
         freq = np.real(self.sim.vector("frequency"))
-        return freq, self.sim.vector(f"v({output}_p)") - self.sim.vector(f"v({output}_n)")
+        return freq, self.output_phasors(output)
+
+    def output_phasors(self, output):
+        """Differential AC voltage of one output pair in the current plot."""
+        return self.sim.vector(f"v({output}_p)") - self.sim.vector(f"v({output}_n)")
 
     output = "iout"
 
@@ -281,8 +285,7 @@ class Filter:
         self.set_phasors(sign)
         self.sim.command(f"ac lin 1 {F_IF:g} {F_IF:g}")
         self.sweeps += 1
-        phasors = tuple(complex((self.sim.vector(f"v({output}_p)") - self.sim.vector(f"v({output}_n)"))[0])
-                        for output in ("iout", "qout"))
+        phasors = tuple(complex(self.output_phasors(output)[0]) for output in ("iout", "qout"))
         self.set_phasors(+1)
         return phasors
 

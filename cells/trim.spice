@@ -9,7 +9,7 @@
 xrblb vdd pb vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrb0 xb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ ten DAC units; lvt for room at 1.62 V, where a standard PMOS needs 1.24 V cold
 xrbc pb vcb xb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrxb pb vcb vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 0.2 V, the mirror drain's room
+xrxb pb vcb vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 0.15 V, the mirror drain's room, small enough for the cascode hot
 vbase vcb iref_base dc 0
 
 * CODE REFERENCE
