@@ -36,7 +36,7 @@ check: sections layout model test
 	done; exit $$status
 
 # REVIEW RUNS, RECORDED IN doc/review_runs.rst
-review: review-codes review-unit review-drift review-chain review-headroom review-cpu review-redraw review-crossings
+review: review-codes review-unit review-drift review-chain review-headroom review-cpu review-redraw review-crossings review-mixed
 
 review-codes:
 	$(SIGNOFF) sim $(CONFIG) codes
@@ -79,11 +79,22 @@ define crossing
 	-code=$$(sed -n 's/^code = //p' build/review/crossings_$(1)_trim/spec/trim/$(1)_cload_1p_*/command.log); \
 	$(SIGNOFF) sim $(CROSSINGS) headroom --corner $(1) --at temp=$(2) --at vdd=$(3) --at code=$${code:?no trim code} $(CROSSING_FLAGS) --out build/review/crossings_$(1)_headroom
 endef
-.PHONY: review-crossings
+.PHONY: review-crossings review-mixed
 review-crossings:
 	$(call crossing,xs_cold,-20,1.62)
 	$(call crossing,xf_hot_rc,85,1.62)
 	$(call crossing,xf_hot,85,1.62)
+
+# The mixed transistor corners at the two hot points of the headroom run, where the balance of the NMOS
+# and PMOS thresholds sets the room of the CMFB input pair, with the common-mode loops at both ends of both ranges
+define mixed
+	-$(SIGNOFF) sim $(CROSSINGS) headroom --corner $(1) --at code=31 --at vdd=1.62 $(CROSSING_FLAGS) --out build/review/mixed_$(1)_headroom_code31
+	-$(SIGNOFF) sim $(CROSSINGS) headroom --corner $(1) --at code=0 --at vdd=1.98 $(CROSSING_FLAGS) --out build/review/mixed_$(1)_headroom_code0
+	-$(SIGNOFF) sim $(CROSSINGS) cmfb_loop --corner $(1) --at temp=-20,85 --at vdd=1.62,1.98 $(CROSSING_FLAGS) --out build/review/mixed_$(1)_cmfb_loop
+endef
+review-mixed:
+	$(call mixed,xfs_hot)
+	$(call mixed,xsf_hot)
 
 # MODEL RECORD AND DATASHEET, RECORDED IN doc/review_runs.rst AND doc/datasheet.rst
 # The spread runs take the code that the model run trimmed at each corner, and go on past a sample that

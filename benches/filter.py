@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, f0_bw  # noqa: E402
-from ngspice import Ngspice, SimulationError  # noqa: E402
+from ngspice import COMMAND_LIMIT, Ngspice, SimulationError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -125,6 +125,21 @@ def trim_pin_lines():
     return lines
 
 
+def command_lines(command, words, limit=COMMAND_LIMIT):
+    """The command repeated over groups of words, each line within ngspice's command buffer."""
+    lines, line = [], command
+    for word in words:
+        if len(command) + 1 + len(word) > limit:
+            raise BenchError(f"{word[:60]!r} does not fit in one {command} command")
+        if len(line) + 1 + len(word) > limit:
+            lines.append(line)
+            line = command
+        line += " " + word
+    if line != command:
+        lines.append(line)
+    return lines
+
+
 def spice_lines(text):
     """The lines of a SPICE netlist with continuations joined and comments dropped."""
     joined = re.sub(r"\n\+", " ", text)
@@ -214,8 +229,8 @@ class Filter:
 
     def transient(self, step, stop, max_step, saves):
         """A transient that keeps only the vectors in saves; returns its time points."""
-        for start in range(0, len(saves), 200):
-            self.sim.command("save " + " ".join(saves[start:start + 200]))
+        for line in command_lines("save", saves):
+            self.sim.command(line)
         self.sim.command(f"tran {step:g} {stop:g} 0 {max_step:g}")
         return np.real(self.sim.vector("time"))
 

@@ -6,38 +6,52 @@ from pathlib import Path
 
 import numpy as np
 
-from filter import SECTIONS, BenchError, TOP, Filter, condition, filter_fixture, report, run, spice_lines
+from filter import BITS, SECTIONS, BenchError, TOP, Filter, condition, filter_fixture, report, run, spice_lines
 
-MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
+       "sky130_fd_pr__pfet_01v8_lvt"}
+# extracted devices are numbered, not named
+EXTRACTED = re.compile(r"^x\d+$")
 
 # Bit switches carry no current, and start-up devices are off or in triode once the reference is up.
 NOT_SATURATED = re.compile(r"^xtrim\.(xs\d|xo\d|xkick|xkickup\d|xdetect)\.|^xbias\.(xstart|xsense|xsup)\.")
 OFF_AMPS = 1e-9
+PAIR = [f"m.xdut.xs2.xcmi.{device}.msky130_fd_pr__nfet_01v8" for device in ("xm1", "xm2")]
+TAIL = "m.xdut.xs2.xig1_0.xm3.msky130_fd_pr__nfet_01v8"
 RAMP = 1e-6
 STOP = 10e-6
 
 
 def subcircuits(paths):
-    """Every subcircuit of the files, as name -> list of (instance, cell)."""
+    """Every subcircuit of the files, as name -> list of (instance, cell, size, gate), size as "W=1 L=0.5" and gate
+    the second node. A subcircuit defined again replaces the earlier definition."""
     cells, current = {}, None
     for path in paths:
         for line in spice_lines(Path(path).read_text()):
             words = line.split()
             if words[0].lower() == ".subckt":
-                current = cells.setdefault(words[1], [])
+                current = cells[words[1]] = []
             elif words[0].lower() == ".ends":
                 current = None
             elif current is not None and words[0][0].lower() == "x":
                 cell = [word for word in words[1:] if "=" not in word][-1]
-                current.append((words[0].lower(), cell))
+                values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                size = f"W={values.get('w', '?')} L={values.get('l', '?')}"
+                current.append((words[0].lower(), cell, size, words[2] if len(words) > 2 else "?"))
     return cells
 
 
 def devices(cells, cell, path):
-    for instance, child in cells.get(cell, []):
+    """(n or p, ngspice name, group) of every MOS below cell; a group is the device's cell and instance
+    without copy numbers, or for an extracted device its cell, type, size and gate net."""
+    for instance, child, size, gate in cells.get(cell, []):
         if child in MOS:
             prefix = "n" if "nfet" in child else "p"
-            yield prefix, f"m.{path}.{instance}.m{child}"
+            if EXTRACTED.match(instance):
+                group = f"{cell} {child.removeprefix('sky130_fd_pr__')} {size} gate {gate}"
+            else:
+                group = re.sub(r"_\d+$|(?<=[a-z]{4})\d+$", "", f"{cell}.{instance}")
+            yield prefix, f"m.{path}.{instance}.m{child}", group
         else:
             yield from devices(cells, child, f"{path}.{instance}")
 
@@ -53,29 +67,38 @@ def main():
     code = int(float(point.get("code") or 0))
     dut.set_condition(point["temp"], point["vdd"])
     dut.power_up(RAMP, code, RAMP)
-    names = [f"@{name}[{quantity}]" for _, name in mosfets for quantity in ("vds", "vdsat", "id")]
-    dut.transient(10e-9, STOP, 50e-9, names)
+    names = [f"@{name}[{quantity}]" for _, name, _ in mosfets for quantity in ("vds", "vdsat", "id")]
+    dut.transient(10e-9, STOP, 50e-9, names + [f"@{name}[vth]" for name in PAIR] + ["v(vcm)", "v(xdut.cm2i)"])
 
+    # what sets the room of the CMFB input pair, at node 2 of the I path
+    vcm, vcmfb = (np.real(dut.sim.vector(f"v({net})"))[-1] for net in ("vcm", "xdut.cm2i"))
+    tail = np.real(dut.sim.vector(f"@{TAIL}[id]"))[-1]
+    thresholds = [np.real(dut.sim.vector(f"@{name}[vth]"))[-1] for name in PAIR]
+    print(f"vcm {vcm:.4f} V, vcmfb at node 2 {vcmfb:.4f} V, unit tail {tail * 1e6:.3f} uA, "
+          f"CMFB pair thresholds {thresholds[0]:.4f} and {thresholds[1]:.4f} V")
+
+    # the units and cascode of a bit that is off carry only leakage, with no drain voltage to speak of
+    off = [str(bit) for bit in range(BITS) if not code >> bit & 1]
+    off_bits = re.compile(rf"^xtrim\.(xb[{''.join(off)}]_\d+|xc[{''.join(off)}])\.") if off else None
     margins, exempt = [], []
-    for kind, name in mosfets:
+    for kind, name, group in mosfets:
         vds = np.real(dut.sim.vector(f"@{name}[vds]"))[-1]
         vdsat = np.real(dut.sim.vector(f"@{name}[vdsat]"))[-1]
         current = np.real(dut.sim.vector(f"@{name}[id]"))[-1]
         short = name.removeprefix("m.xdut.")
-        if NOT_SATURATED.match(short) or abs(current) < OFF_AMPS:
+        if NOT_SATURATED.match(short) or (off_bits and off_bits.match(short)) or abs(current) < OFF_AMPS:
             exempt.append(short)
             continue
-        margins.append((abs(vds) - abs(vdsat), short))
+        margins.append((abs(vds) - abs(vdsat), short, group))
     print(f"{len(exempt)} switches, start-up devices and devices carrying under {OFF_AMPS:g} A are not counted")
     margins.sort()
-    for margin, name in margins[:12]:
+    for margin, name, _ in margins[:12]:
         print(f"{margin * 1e3:8.1f} mV  {name}")
-    worst_by_block = {}
-    for margin, name in margins:
-        block = re.sub(r"_\d+", "", name.split(".msky130")[0])
-        worst_by_block.setdefault(block, margin)
-    for block, margin in sorted(worst_by_block.items(), key=lambda item: item[1])[:40]:
-        print(f"{margin * 1e3:8.1f} mV  worst of {block}")
+    worst_by_group = {}
+    for margin, _, group in margins:
+        worst_by_group.setdefault(group, margin)
+    for group, margin in sorted(worst_by_group.items(), key=lambda item: item[1]):
+        print(f"{margin * 1e3:8.1f} mV  worst of {group}")
     report("min_headroom_mv", margins[0][0] * 1e3)
     dut.close()
 

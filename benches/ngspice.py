@@ -11,6 +11,8 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too 
                    r"no such (vector|variable|command)|is not available|undefined parameter|unable to open|could not find|"
                    r"too (few|many) parameters", re.I)
 IGNORED = re.compile(r"^\s*(note|warning)\b", re.I)
+# The shared library copies a command into a 1024-byte buffer without terminating a longer one.
+COMMAND_LIMIT = 1023
 
 
 class SimulationError(RuntimeError):
@@ -83,6 +85,9 @@ class Ngspice:
 
     def command(self, text):
         """Run one control command; any error line it prints raises."""
+        if len(text.encode()) > COMMAND_LIMIT:
+            raise SimulationError(f"ngspice: a command of {len(text.encode())} characters is longer than its "
+                                  f"{COMMAND_LIMIT}-character buffer: {text[:60]!r}...")
         before = len(self.errors)
         self.library.ngSpice_Command(text.encode())
         if len(self.errors) > before or self.exited is not None:

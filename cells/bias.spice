@@ -65,14 +65,16 @@ xscc iref_code n1c sc vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 
 * COMMON-MODE REPLICA
 * Two core copies, about 4 uA, a little below half the top-code unit tail current.
-* The PTAT drop across xrt stands for the tail VDSat plus 50 mV, which also grows with temperature.
+* The PTAT drop across xrt stands for the tail VDSat plus about 60 mV at the top code hot, which also grows
+* with temperature. It is 10 % shorter than for the W=8 tails, which gives the CMFB input pair 45 mV back.
 xpr0 vcm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpr1 vcm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xnr vcm vcm rs vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm_unit input device
+xnra vcm vcm rs vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gm_unit input fingers
+xnrb vcm vcm rs vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrr rs rt vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ gm_unit degeneration
-* about 76 kOhm
-xrt0 rt rt1 vss sky130_fd_pr__res_high_po w=0.35 l=44
-xrt1 rt1 vss vss sky130_fd_pr__res_high_po w=0.35 l=44
+* about 69 kOhm
+xrt0 rt rt1 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrt1 rt1 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
 * about 1.8 pF against kickback from the CMFB reference gates
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends bias

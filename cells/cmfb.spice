@@ -43,7 +43,7 @@ xm5d vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.75 ad=0.87 as=0.87 pd=6
 * The tail is copied from vbn through a second mirror because a device on vbn itself needs about
 * 220 mV at ss and the top code, which leaves the input pair no room below vcmfb.
 * copy of the unit tail, I_tail
-xm10 biasp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm10 biasp vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * two to one, wide enough to keep xm10 out of triode
 xm11a biasp biasp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm11b biasp biasp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

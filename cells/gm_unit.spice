@@ -2,8 +2,13 @@
 .subckt gm_unit inp inn outp outn vbn vbp vcmfb vdd vss
 * INPUT PAIR
 * gm/ID near 9 at 3 uA for unit IM3 below -50 dBc; the small gate area keeps excess phase near 0.25 deg at 5 MHz
-xm1 outn inp s1 vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2 outp inn s2 vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt, so vcm sits one lower VGS down and the CMFB pair and the loads gain that room; the tails keep their VDS.
+* Two W=0.5 fingers a side, because a W=1 lvt device has 1.6 times the output conductance of the standard
+* one at this current and took the node 1 pole ratio 2 % down, where the narrow fingers give 1.25 times.
+xm1a outn inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm1b outn inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm2a outp inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm2b outp inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DEGENERATION
 * about 3.3 kOhm each side, gm*R near 0.1
@@ -11,9 +16,9 @@ xr1 s1 tail vss sky130_fd_pr__res_high_po w=0.35 l=2.6
 xr2 s2 tail vss sky130_fd_pr__res_high_po w=0.35 l=2.6
 
 * TAIL
-* W=8 keeps VDSat near 0.23 V at the top code, so the tail stays saturated and the unit has little
-* common-mode gain; a W=4 tail went into triode at code 31 and turned the node 2 loop positive
-xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W=10 keeps VDSat near 0.21 V at the top code, so the tail stays saturated hot at low supply and the unit
+* has little common-mode gain; a W=4 tail went into triode at code 31 and turned the node 2 loop positive
+xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * LOADS
 * Five eighths of the half-tail current, on vbp. W=20 keeps VDSat near 0.17 V at the top code and about

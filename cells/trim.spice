@@ -16,13 +16,13 @@ vbase vcb iref_base dc 0
 * Same as the base reference with a larger bleed, so the code current rises faster with temperature.
 * The top codes run the unit nearer moderate inversion, where gm needs a steeper current.
 xrblc vdd pc vss sky130_fd_pr__res_high_po w=0.35 l=420
-xrc0 xc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.4 l=8 ad=7.656 as=7.656 pd=53.38 ps=53.38 $ 6.6 DAC units, which puts ss at code 31 near 4.22 MHz
+xrc0 xc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.4 l=8 ad=7.656 as=7.656 pd=53.38 ps=53.38 $ 6.6 DAC units, which puts ss at code 31 near 4.15 MHz
 xrcc pc vcc xc vdd sky130_fd_pr__pfet_01v8_lvt w=26.4 l=1 ad=7.656 as=7.656 pd=53.38 ps=53.38
 xrxc pc vcc vss sky130_fd_pr__res_high_po w=0.35 l=40
 vcode vcc iref_code dc 0
 
 * BASE BRANCH
-* 27 units against 2 a code step. ff sits near 3.93 MHz at code 0 and ss near 4.22 MHz at code 31.
+* 27 units against 2 a code step. ff sits near 4.00 MHz at code 0 and ss near 4.15 MHz at code 31.
 xbase0 dbase pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l=8 for matching
 xbase1 dbase pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbase2 dbase pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -143,18 +143,18 @@ xo4 g4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * TAIL BIAS DIODE
 * three copies of the unit tail, so each unit carries a third of the DAC current
-xdn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * LOAD BIAS DIODE
 * Five half-tail copies sink 2.5 unit tail currents from eight copies of the unit load, so each load
 * carries 5/16 of its tail. The load share only has to stay inside the CMFB's steering range.
-xvn0 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvn1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvn2 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvn3 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvn4 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvn0 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvn1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvn2 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvn3 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvn4 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -117,3 +117,18 @@ Operating points ten times slower
 ---------------------------------
 
 The redesigned reference took the operating point of the whole filter from 0.45 to 5.6 CPU s. The direct Newton iteration never converges from zero on the cascoded core and the self-biased cascodes, so every analysis went through gmin stepping, and the first clean-clone run took 42 minutes. Every bench but noise now uses KLU, which solves this netlist about three times faster than Sparse with the same figures to five digits, and goes straight to gmin stepping.
+
+Headroom bench blind to lvt devices
+-----------------------------------
+
+The headroom bench counted only nfet_01v8 and pfet_01v8, so every lvt device of the reference and the trim, and the lvt input pair once it came, was left out of its table without a word. It now counts all four kinds. With them counted, the lvt PMOS cascodes of the core and of the trim references keep 77 to 89 mV at ff 85 C and at least 245 mV at ss 85 C, but only 16 to 30 mV at the mixed corner with fast PMOS (see the review runs). The same run also showed the units of a trim bit that is off in triode on leakage, which are now left out at the codes that switch them off.
+
+Long save lines garbled
+-----------------------
+
+With the lvt devices counted, the headroom bench's save commands failed now and then with "missing }" or an unknown command made of garbage, first with groups of 200 vectors and again, less often, with groups of 20. The shared library copies every command into a 1024-byte buffer and leaves a longer one unterminated, so what it parses past that depends on the stack. The benches now fill each save line up to 1023 characters and no further, and the wrapper refuses any longer command instead of sending it.
+
+Output conductance of the lvt pair
+----------------------------------
+
+With the input pair as one nfet_01v8_lvt W=1 L=1.5 device a side, every row of the filter was met, but section1's own row pole_ratio fell to 2.931 at ss (extracted, 2.939 on the schematic) against at least 2.947, from 2.990. The model bench read 227 nS of output conductance a unit at ss against 179 nS before, and a deck of single devices at 3.1 uA and ss -20 C gave 400 nS for the lvt device against 250 nS for the standard one. A W=1.33 L=2 pair restored the ratio (3.003) but nearly doubled the excess phase at 5 MHz. Each side is now two W=0.5 L=1.5 lvt fingers, which have 312 nS at about the same gm and gate area, and the ratio is 2.960 at ss extracted. The W=1 pair had also raised u about 3 % at a given current, and a base of 25 units taken for it was dropped again with the narrow fingers.

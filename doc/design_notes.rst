@@ -6,7 +6,7 @@ These notes describe the first transistor-level Bakshift filter and where it dep
 Transconductor unit
 -------------------
 
-The unit is a source-degenerated NMOS pair (W=1 L=1.5, 3.3 kOhm poly per side) on a W=8 L=4 tail, with split PMOS loads. Five eighths of the load current comes from W=20 L=4 devices on vbp, which the trim sets in proportion to the tail, and three eighths from W=3 L=0.75 devices on the node's vcmfb line. The tail and the loads are wide for their current so that both stay saturated at code 31 with vcm at its cold and hot values. The loads are wide and the vcmfb share is large for the common-mode loop gain at ff 85 C 1.62 V and code 31. With W=6 loads and a quarter share, the loads sat about 50 mV from triode there, and their output conductance held the loop gain near 11 dB. The pair runs near gm/ID of 9, where the unit's excess phase at 5 MHz stays between -0.16 and -0.38 degrees and its two-tone IM3 at 25 mV per tone is -45 to -64 dBc over the codes and corners.
+The unit is a source-degenerated lvt NMOS pair (W=1 L=1.5, 3.3 kOhm poly per side) on a W=10 L=4 tail, with split PMOS loads. Five eighths of the load current comes from W=20 L=4 devices on vbp, which the trim sets in proportion to the tail, and three eighths from W=3 L=0.75 devices on the node's vcmfb line. The tail and the loads are wide for their current so that both stay saturated at code 31 with vcm at its cold and hot values. The pair is lvt so that vcm sits lower, which gives the CMFB input pair its room (see the section on that room below). The loads are wide and the vcmfb share is large for the common-mode loop gain at ff 85 C 1.62 V and code 31. With W=6 loads and a quarter share, the loads sat about 50 mV from triode there, and their output conductance held the loop gain near 11 dB. The pair runs near gm/ID of 9, where the unit's excess phase at 5 MHz stays between -0.16 and -0.38 degrees and its two-tone IM3 at 25 mV per tone is -45 to -64 dBc over the codes and corners.
 
 We accepted a lower tracking slope than the plan's budget of S of at least 0.6. S is 0.43 to 0.66 over the codes and corners, so the trim needs a wider current range. The LSB is therefore 8.6 % of the code-0 current instead of 5 %, and the largest f0 step is about 5 % at code 0, against the plan's 3.2 %. The steps fall to 1 % at the top codes. The trim_reach row and the trim-code sweep check that every part still lands within 2.5 % of 4.092 MHz.
 
@@ -22,9 +22,9 @@ The amplifier's tail is copied from vbn through a second mirror, at 1.5 times th
 Bias and trim
 -------------
 
-The reference is a beta multiplier near weak inversion with both sides cascoded. Its PMOS pair and cascodes are lvt devices, because a standard PMOS needs about 1.24 V cold at these densities and leaves no room for a cascode at 1.62 V. A 80 kOhm drop in the diode branch biases the PMOS cascodes, and a 150 kOhm drop lifts n1c above n1 for the NMOS cascode on the degenerated side. The degenerated side is 24 copies of the diode over about 55 kOhm, so about 115 mV stands across R, and the core devices are four times the area of the first cut, because the core's mismatch moves every unit together. Two cascoded NMOS copies of the core sink the base and the code reference currents from the trim. The NMOS replica for vcm stacks the unit's input device and degeneration on a PTAT drop that stands in for the tail VDSat plus about 110 mV.
+The reference is a beta multiplier near weak inversion with both sides cascoded. Its PMOS pair and cascodes are lvt devices, because a standard PMOS needs about 1.24 V cold at these densities and leaves no room for a cascode at 1.62 V. A 80 kOhm drop in the diode branch biases the PMOS cascodes, and a 150 kOhm drop lifts n1c above n1 for the NMOS cascode on the degenerated side. The degenerated side is 24 copies of the diode over about 55 kOhm, so about 115 mV stands across R, and the core devices are four times the area of the first cut, because the core's mismatch moves every unit together. Two cascoded NMOS copies of the core sink the base and the code reference currents from the trim. The NMOS replica for vcm stacks the unit's input device (lvt, as in the unit) and degeneration on a PTAT drop that stands in for the tail VDSat plus about 60 mV at the top code hot.
 
-The trim is a PMOS DAC of lvt W=4 L=8 units that sources straight into the tail diode (three copies of the unit tail), so each unit carries a third of the DAC current. The base is 27 units and a code step 2 units, binary over five bits. Each bit's units share one cascode, and a bit is switched at that cascode's gate: an NMOS pass device gives it the reference's cascode bias, and a PMOS pull-up takes it to vdd. No switch carries current, and every unit's drain sits at the reference diode's drain voltage. vbp is derived from vbn by five half-tail copies sinking from eight copies of the unit load, so each load carries 5/16 of its tail. Its precision does not matter, because the CMFB share trims the load current.
+The trim is a PMOS DAC of lvt W=4 L=8 units that sources straight into the tail diode (three copies of the unit tail), so each unit carries a third of the DAC current. The base is 25 units and a code step 2 units, binary over five bits. Each bit's units share one cascode, and a bit is switched at that cascode's gate: an NMOS pass device gives it the reference's cascode bias, and a PMOS pull-up takes it to vdd. No switch carries current, and every unit's drain sits at the reference diode's drain voltage. vbp is derived from vbn by five half-tail copies sinking from eight copies of the unit load, so each load carries 5/16 of its tail. Its precision does not matter, because the CMFB share trims the load current.
 
 The base and the code units are mirrored from separate reference diodes, each with its sink current less a bleed of VSG/R from vdd. The bleed falls with temperature, so a diode's current rises faster than the PTAT sink. The code reference bleeds more (420 um of poly against 1000 um) and is 6.6 units wide against the base reference's 10, because the unit runs nearer moderate inversion at the top codes, where its gm needs a steeper current. Without that, f0 at a held code rose with temperature at the low codes and fell at the top codes by up to 5 % over the range.
 
@@ -37,14 +37,13 @@ Open points at the corners
 
 A second review of the first circuit worked the trim through mismatch and combined drift, and the rows f0_mismatch, bw_mismatch and cmfb_gain were added for what it found. The redesigned reference and trim (attempts 4 to 7 below) closed the f0 rows. What stays open is listed in the pending file with its figures.
 
-- The drift table at a held code reaches -1.99 % at ss 85 C 1.62 V and -1.71 % at tt 85 C 1.62 V, against +-1.5 % of the trimmed f0. Its two parts, the curvature and the units' supply sensitivity hot, are described with the attempts.
-- At code 31 at 85 C 1.62 V the low-frequency gain of the common-mode loops of nodes 1 and 3 is 16.2 dB at ff and 19.5 dB at tt. The CMFB input pair's drain on vcmfb is about 70 mV into triode at ff there, and the unit tails are within about 60 mV of triode, so their conductance reaches the node through the units that the node drives. Halving the output conductance of the vcmfb devices did not move the figure at ff. It needs more room between vcm and vcmfb, which the vcm replica and the CMFB amplifier set, or less top-code current hot. A fast part does not use code 31.
-- For the same reason the CMFB input pair misses the 50 mV headroom rule at code 31 at 1.62 V (ss -20 C, ss 85 C and ff 85 C), see ``doc/review_runs.rst``.
+- The drift table at a held code reaches -2.45 % at ss -20 C 1.62 V (code 30), against +-1.5 % of the trimmed f0. Before the lvt input pair it reached -1.99 % at ss 85 C 1.62 V and -1.71 % at tt 85 C 1.62 V. With the lvt pair the hot end at low supply stays within -0.38 %, and the cold end of ss grew from -1.61 % to -2.45 %. The curvature and the units' supply sensitivity are described with the attempts.
+- At the mixed corner with slow NMOS and fast PMOS at 85 C the lvt PMOS cascodes of the reference keep only 16 to 30 mV (see the review runs).
 
 Drawn section1
 --------------
 
-Section1 is drawn by ``layout/section1.tcl`` from the kit's Magic device generators and built by ``make layout`` into ``build/layout/section1.gds``. It measures 403 by 268 um.
+Section1 is drawn by ``layout/section1.tcl`` from the kit's Magic device generators and built by ``make layout`` into ``build/layout/section1.gds``. It measures 403 by 272 um.
 
 - The unit rows run across the top. The cross-coupling units of both paths alternate in one row of 26 with dummy units at the ends. The input units alternate in the middle of the second row, with the g1 and g2 units split evenly to both sides and dummies at the ends. An even alternation makes the mirror image of every I unit its Q twin.
 - The I parts lie on the left and the Q parts are mirrored on the right. Each path's C1 array is 6 by 8 squares in a ring of shorted dummies, rows ordered p-vss, p-n, n-p, n-vss, n-vss, n-p, p-n, p-vss, and the Q array is the mirror of the I array. The floating capacitor is two anti-parallel halves.
@@ -52,6 +51,8 @@ Section1 is drawn by ``layout/section1.tcl`` from the kit's Magic device generat
 - Node 1 buses run the full row length between vss shields, so I and Q see the same neighbours. The extracted node 1 nets carry 962 to 965 fF each, within 3 fF of each other. The W=20 unit loads add about 170 fF a net over the W=6 loads, mostly to vdd, vbp and the partner net.
 
 The drawn wiring adds about 0.6 pF to node 1, so section1 has 22 floating and 10 grounded squares a path, six fewer than before the layout (see the design failures). The second grounded spare a side takes back the 0.1 pF of differential capacitance that the wide loads add. The vcmfb devices of the unit and their CMFB diodes are L=0.75, so they are 0.25 um longer than the first cut and the unit cell keeps its height. Their drains are unchanged, and the node 1 nets moved by 2 fF (0.2 %), so the C1 spares stay as they are. The extracted pole_ratio is 3.008 at tt, 2.990 at ss and 3.015 at ff, against 2.924 at ss with L=0.5. ``signoff run signoff/section1.toml`` checks DRC, LVS and extraction, and the rows pole and pole_ratio on section1 alone. The filter's rows take the extracted section1, and ``doc/layout_results.rst`` compares them with the schematic.
+
+For the room of the common-mode loop the unit cell is 2 um taller, for the W=10 tail, and each side of its input pair is one two-finger lvt device with the drain in the middle and the sources outside, joined to the same tracks. The node 1 nets now carry 989 to 992 fF, 27 fF (0.4 % of node 1) more than before, mostly the longer output tracks of the input pair, and the C1 spares stay as they are.
 
 With the extracted section1 and the earlier reference chain the row f0 itself missed, by 0.02 % at ff -20 C 1.62 V (3.8866 MHz). Attempts 4 to 6 below redesigned that chain.
 
@@ -137,6 +138,78 @@ Attempts on the common-mode loop gain and the section1 pole ratio
 
 6. vcmfb devices and CMFB diodes as pfet_01v8_lvt, to lift vcmfb by about 0.45 V for the CMFB input pair (schematic, ff and tt at 85 C 1.62 V). Every MOS kept at least 66 mV at ff 85 C 1.62 V code 31, but the lvt devices' output conductance at L=0.75 took cmfb_gain to 8.9 dB at ff and 11.8 dB at tt. Not kept.
 7. The first unit's 1/4 vcmfb share on W=2 L=0.5 with its six CMFB diodes, W=20 loads on the remaining 3/4 (schematic). cmfb_gain 14.6 dB at ff 85 C 1.62 V, the CMFB input pair still 35 mV into triode there, pole_ratio 2.979 at ss. Not kept, because it loses gain and does not free the pair.
+
+Room for the common-mode loop
+-----------------------------
+
+The CMFB input device on vcmfb (xm2) has vcm on its gate, its source one VGS below, and its drain on the vcmfb diodes one PMOS VSG below vdd. Its room is vcmfb - vcm + VGS - VDSat, so at a given vcmfb only a lower vcm or a higher threshold of the pair gives it more, and the sum of its room and that of its tail is set by vcmfb alone. Before this change it sat 74 mV into triode at ff 85 C 1.62 V code 31, and the unit tails kept 48 mV there.
+
+We took the lvt input pair rather than a matched drop on both CMFB inputs:
+
+- The unit's input pair and the vcm replica's input device are nfet_01v8_lvt. vcm falls by the difference in VGS, while the unit's source node, and with it the tail's VDS, stays where it was. The CMFB pair stays nfet_01v8, so its threshold does not follow vcm down, and the unit loads, the vcmfb devices and the replica's PMOS source gain the same difference.
+- A matched drop needs a current sink or a divider on each of the six sense nodes and a second reference line from the bias, and a mismatch of the two drops moves the output common mode. The lvt pair adds no device and no line.
+- Each side of the pair is two W=0.5 L=1.5 fingers. A single W=1 L=1.5 lvt device has 400 nS of output conductance at 3.1 uA (ss -20 C, VDS 0.76 V), 1.6 times the standard device's 250 nS, which raised the unit's output conductance from 179 to 227 nS and took the node 1 pole ratio 2 % down. The narrow fingers have 312 nS for a side at 5 % less gm and the same gate area.
+- The tails got room of their own: W=10 L=4 in place of W=8, with the trim's three tail diodes W=10, its five half-tail copies for vbp W=5 and the CMFB's tail copy W=10, so every ratio holds. The unit cell of section1 is 2 um taller for it.
+- The lvt pair gave the CMFB pair about 105 mV at ff 85 C 1.62 V code 31 but the tails about 48 mV, more than the 24 mV that the wider tail alone explains, because the replica runs at a lower current density than the unit's pair. The replica's PTAT drop is 10 % shorter, which lowers vcm by about 45 mV hot and shares the room between the two.
+- The trim is unchanged, with a base of 27 units and 2 a code step.
+
+vcm is 1.11 V at tt 27 C 1.8 V, 1.07 V at ss -20 C 1.62 V and 1.19 V at ff 85 C 1.98 V (headroom bench, whole filter, extracted section1), about 0.17 V lower than before. It stays the pin for the mixer's output common mode.
+
+Cost of the lvt pair, from the unit bench on one unit on the real bias and trim (``signoff sim signoff/bakshift.toml unit`` at the three corners and at ff -20 C 1.62 V), with the standard pair of commit d99c876 first and the lvt fingers second:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point, code
+     - u (uS)
+     - S
+     - Phase at 5 MHz (deg)
+     - Unit IM3 at 25 mV a tone (dBc)
+   * - tt 27 C 1.8 V, code 0
+     - 9.28, 9.35
+     - 0.569, 0.562
+     - -0.288, -0.253
+     - -51.4, -51.5
+   * - tt 27 C 1.8 V, code 31
+     - 17.03, 17.24
+     - 0.410, 0.428
+     - -0.170, -0.149
+     - -66.7, -66.3
+   * - ss -20 C 1.62 V, code 0
+     - 8.03, 7.91
+     - 0.626, 0.606
+     - -0.335, -0.301
+     - -46.7, -47.3
+   * - ss -20 C 1.62 V, code 31
+     - 14.80, 14.38
+     - 0.464, 0.464
+     - -0.194, -0.177
+     - -59.0, -59.8
+   * - ff 85 C 1.98 V, code 0
+     - 10.73, 11.10
+     - 0.508, 0.514
+     - -0.250, -0.214
+     - -56.7, -56.2
+   * - ff 85 C 1.98 V, code 31
+     - 18.77, 19.91
+     - 0.364, 0.400
+     - -0.156, -0.130
+     - -74.3, -72.6
+   * - ff -20 C 1.62 V, code 0
+     - 10.83, 11.06
+     - 0.583, 0.579
+     - -0.254, -0.219
+     - -49.1, -48.9
+
+The excess phase falls by 0.02 to 0.03 degrees and S and IM3 hardly move. u rises up to 6 % at ff and falls up to 3 % at ss at the same tail current, which widens the process spread of the untrimmed f0 a little (``make review-codes``: ff code 0 at 3.997 MHz and ss code 31 at 4.149 MHz, against 3.887 and 4.219 MHz before). The unit IM3 misses -48 dBc at ss -20 C code 0 before and after, a code that a slow part does not use. One unit's sigma is 0.345 % at tt (0.408 % before), and the noise row reads 88.3 uVrms worst (105.4 before), both from the runs named in the review runs and the README.
+
+Attempts on the room of the CMFB input pair, numbered on from the attempts on the loop gain above. Each was judged first by the headroom bench and the unit bench on the schematic (``signoff sim ... --schematic``), then by the whole filter with section1 drawn and extracted:
+
+8. lvt input pair W=1 L=1.5 and the same replica device, W=10 tails with every copy scaled: the CMFB pair 31.2 mV at ff 85 C 1.62 V code 31, the tails 96.6 mV, vcm 1.236 V there (schematic). The pair still misses 50 mV.
+9. With the replica's PTAT drop 10 % shorter: the CMFB pair 70.4 mV and the tails 64.6 mV at ff 85 C 1.62 V code 31, and cmfb_gain at least 23.7 dB at all twelve points (schematic). f0 at ff code 0 rose to 4.085 MHz.
+10. Base of 25 units for that: every row of the filter met with section1 extracted (cmfb_gain at least 23.9 dB), but section1's own pole_ratio fell to 2.931 at ss against at least 2.947, from the lvt device's output conductance (see the design failures). Not kept.
+11. lvt pair W=1.33 L=2: pole_ratio 3.003 at ss (schematic), but the excess phase at 5 MHz went to -0.41 degrees at tt code 0 and -0.55 degrees at ss code 0, nearly twice the W=1 pair's. Not kept.
+12. Two lvt fingers of W=0.5 L=1.5 a side: pole_ratio 2.968 at ss on the schematic and 2.960 extracted, and the phase back at the standard pair's. With a base of 25 units ss reached only 4.110 MHz at code 31, so the base went back to 27 units: ff code 0 at 3.997 MHz, ss code 31 at 4.149 MHz, monotonic, largest step 4.56 % (``make review-codes``, extracted). This is the design of record, with every row met (figures in the README).
 
 Behavioural model
 -----------------

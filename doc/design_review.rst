@@ -458,3 +458,97 @@ The drawn filter was read as a design review (G1 to G4), one fresh review worked
      - None in this revision. The curvature comes from a current linear in temperature feeding a unit whose gm needs a convex one at the top codes.
      - ``make review-drift``
      - Listed with its figures in the pending file.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+A fresh review read the plan's part beyond the specification (the first release, the drawn ladder and the on-chip trim search) against the specification and the runs of the time, by arithmetic on their figures and the kit's model cards. Its findings H1 to H5 and the fix taken in the plan are below. H1 belongs to the first release and is built. H2 belongs to the drawn ladder, and H3 to H5 to the trim search, none of which is built yet. The rows K1 to K3 and K8 were found while H1 was built, and K4 to K7 by a fresh review of the built change (the lvt pair, the wider tails, the replica drop and the redrawn unit), which read the cells, the layout script and the headroom bench and made three single-corner runs of its own. That review also found K3, before the narrow fingers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 27 17 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - H1
+     - At ff 85 C 1.62 V code 31 the unit tails keep 48.2 mV, and both ways of freeing the CMFB input pair leave the tails' VDS where it is, so the 50 mV rule fails on the tails.
+     - major
+     - lvt input pair in the unit and in the vcm replica, two W=0.5 L=1.5 fingers a side, the CMFB pair standard. Tails W=10 L=4 with the trim's tail diodes, the vbp half-tail copies and the CMFB's tail copy scaled alike. The replica's PTAT drop 10 % shorter.
+     - ``make review-headroom`` at the four points; row cmfb_gain at codes 0 and 31 at both ends of both ranges; row cmfb_pm
+     - Every MOS at least 70 mV beyond saturation at the four points (tails 70.1 mV, CMFB pair 71.9 mV at ff 85 C 1.62 V code 31, extracted section1). cmfb_gain and cmfb_pm met, figures in the README.
+   * - H2
+     - Once sections 2 and 3 are drawn, the faults that patch only ``cells/cmfb.spice`` and ``cells/section2.spice`` change the LVS reference and nothing simulated.
+     - blocker
+     - A fault in a drawn block patches its drawing and its schematic in one patch and rebuilds the layout. The unit counts live in one table read by the section generator and the drawing scripts.
+     - both faults caught with all three sections extracted
+     - Not built yet. Today only section1 is drawn, and both faults act on schematic blocks and are caught.
+   * - H3
+     - The searched code can flip to the other neighbour near a midpoint, so the sum of the target errors (k, count, load, compression) far exceeds the landing rule.
+     - major
+     - The target error budgeted as a sum: k within 0.25 %, final count 0.1 %, compression 0.1 % at about 6 mV a side, the target at 1 pF, and search-mode rows at 0.5 and 1.5 pF.
+     - search-mode rows at both load ends; k at every corner and sample
+     - Not built yet.
+   * - H4
+     - The whole circuit in search mode with windows of reference cycles needs about 44 CPU minutes a corner.
+     - major
+     - Reciprocal counting, short counts for the bisection and longer ones for the final comparison, at most 250 us in all.
+     - the search-mode run at each corner, with its CPU time recorded
+     - Not built yet.
+   * - H5
+     - A search at power-up at one temperature end, then run at the other, adds the whole drift span to the landing error.
+     - major
+     - The trim rule stays the search at 27 C and 1.8 V with the code held, and the field use is stated with its measured range.
+     - search-mode f0 rows with the code held; a field record at the ends
+     - Not built yet.
+   * - K1
+     - The headroom bench counted only nfet_01v8 and pfet_01v8, so every lvt device of the reference and the trim was missing from its table, and the P2 figures of the self-biased cascodes came from the small deck alone.
+     - major
+     - The bench counts all four kinds, leaves out the units of trim bits that are off, and lists the worst of each device by its cell.
+     - ``tests/test_benches.py``; ``make review-headroom``
+     - The lvt cascodes keep at least 77 mV at the four points.
+   * - K2
+     - At the mixed corner with slow NMOS and fast PMOS (fs) at 85 C the lvt PMOS cascodes of the core and of the trim references keep only 16 to 30 mV, because the kit moves the lvt PMOS threshold by 155 mV there, and their gates are set by a fixed resistor drop that does not follow it.
+     - major
+     - None in this revision. The rows are met at the sign-off corners, where these cascodes keep at least 77 mV. A cascode bias that follows the lvt threshold belongs to a revision of the reference.
+     - ``make review-mixed``
+     - Listed with its figures in the pending file.
+   * - K3
+     - A single W=1 L=1.5 lvt device a side has 1.6 times the output conductance of the standard pair at the same current, so section1's own row pole_ratio fell to 2.931 at ss (extracted) against at least 2.947.
+     - blocker
+     - Two W=0.5 L=1.5 lvt fingers a side, which have 1.25 times the standard pair's output conductance at about the same gm and gate area. A W=1.33 L=2 pair restored the ratio but nearly doubled the excess phase, and was not kept.
+     - row pole_ratio of ``signoff/section1.toml``; ``make review-unit``
+     - pole_ratio 2.960 at ss, 2.971 at tt and 2.968 at ff extracted (2.968 to 2.974 on the schematic), excess phase -0.13 to -0.30 degrees at 5 MHz at the end codes.
+   * - K8
+     - A control command longer than 1023 characters is cut by the shared library without a terminator, so a long save line of the headroom bench failed at random, and a command that happened to parse would have run something else.
+     - major
+     - Save lines filled up to 1023 characters, and the wrapper refuses a longer command.
+     - ``tests/test_benches.py``; every headroom run
+     - The four points, the mixed corners and the crossings ran without the failure after the change.
+   * - K4
+     - The vcm figures of the pin table and the datasheet (1.28 V at typical) were those of the standard pair, about 0.17 V above the new vcm, which the mixer takes as its output common mode.
+     - major
+     - vcm measured again and the README pin table, the datasheet and the design notes set to it.
+     - headroom bench at tt, ss and ff (``make review-headroom`` and a tt run)
+     - 1.11 V at tt 27 C 1.8 V, 1.07 V at ss -20 C 1.62 V, 1.19 V at ff 85 C 1.98 V.
+   * - K5
+     - With the W=1 lvt pair and a base of 25 units, fast parts trimmed to codes 1 and 2, where the step from code 0 to 1 was 4.93 % at ff, and the worst trim_reach sample sat 0.35 % from its floor.
+     - minor
+     - The narrow fingers brought u back near the standard pair's, and the base went back to 27 units.
+     - ``make review-codes``; row trim_reach
+     - Largest step 4.56 % (ff, code 0 to 1), so a part in range lands within 2.28 %. trim_reach worst 4.0019 MHz (ff sample 7), 0.3 % above its floor, about where it stood with the standard pair (4.0239 MHz before the tails and the lvt pair).
+   * - K6
+     - The unit cell grew by 2 um, so section1 is 403 by 272 um, while the README, the datasheet and the notes said 268 um, and the layout picture was the old one.
+     - minor
+     - Sizes corrected and the picture drawn again by ``make layout-png``.
+     - ``doc/section1_layout.png``; area figure of ``signoff run signoff/section1.toml``
+     - 109,687 um2, 403 by 272 um.
+   * - K7
+     - The headroom bench grouped extracted devices by cell, type and size only, so CMFB devices of section1 shared a line with unit devices of the same size, and in schematic runs, where gm_unit and cmfb are defined twice, it listed every unit and CMFB device twice. The minimum it reports was not affected.
+     - minor
+     - Extracted devices are grouped by gate net as well, and a subcircuit defined again replaces the earlier definition.
+     - ``tests/test_benches.py``
+     - Both cases have a test that passes.

@@ -1384,3 +1384,147 @@ Crossings, redesigned chain
 - f0 holds at every crossing, within 2.5 % of 4.092 MHz, and the reference starts within 3.7 us.
 - The common-mode loops keep at least 57 degrees. Their gain misses 20 dB at 85 C 1.62 V at code 31 at xs_cold (15.1 dB) and xf_hot (19.7 dB), the same point as the row cmfb_gain.
 - The CMFB input device on vcmfb misses the 50 mV rule at 1.62 V at every crossing, at the code the part uses. It is in the pending file with the corner figures.
+
+Room for the common-mode loop (H1)
+----------------------------------
+
+These runs judge the lvt input pair (two W=0.5 L=1.5 fingers a side), the W=10 tails and the shorter replica drop, on the cells committed with them, with section1 drawn and extracted. The headroom bench now counts lvt devices (K1), so its tables are not comparable with the earlier ones for the reference and the trim.
+
+``make review-headroom``, the smallest VDS - VDSat at the end of a power-up transient, with the devices that set the room of the common-mode loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Smallest, device
+     - Unit tails
+     - CMFB pair (xm2)
+     - CMFB tail
+     - Unit loads (xm4, xm6)
+     - vcm
+   * - ss -20 C 1.62 V, code 31
+     - 88.7 mV, bias core (xnc2)
+     - 128.5 mV
+     - 150.6 mV
+     - 133.2 mV
+     - 484.4, 480.5 mV
+     - 1.070 V
+   * - ff 85 C 1.98 V, code 0
+     - 77.1 mV, core cascode (xpc2c)
+     - 376.7 mV
+     - 519.8 mV
+     - 337.0 mV
+     - 679.9, 685.3 mV
+     - 1.190 V
+   * - ss 85 C 1.62 V, code 31
+     - 93.1 mV, unit tails
+     - 93.1 mV
+     - 102.6 mV
+     - 178.9 mV
+     - 301.4, 304.0 mV
+     - 1.192 V
+   * - ff 85 C 1.62 V, code 31
+     - 66.1 mV, unit tails
+     - 66.1 mV
+     - 75.4 mV
+     - 165.6 mV
+     - 274.8, 284.9 mV
+     - 1.185 V
+
+Every MOS keeps at least 50 mV at the four points. Before the change the CMFB pair had 25.4, -25.8 and -73.8 mV at the three code-31 points and the unit tails 48.2 mV at ff 85 C 1.62 V. At tt 27 C 1.8 V code 13 the smallest is 95.2 mV (core mirror) and vcm is 1.113 V.
+
+``make review-mixed``, the same two hot points at the mixed transistor corners of ``review/crossings.toml`` (passives typical), and the common-mode loops there at both ends of both ranges. In the kit's parameter files fs moves the NMOS threshold up 27 mV and the lvt PMOS threshold 155 mV toward zero, and sf the other way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 85 C 1.62 V code 31: smallest, CMFB pair, unit tails
+     - 85 C 1.98 V code 0: smallest
+     - cmfb_loop: worst margin, worst gain
+   * - xfs_hot (slow NMOS, fast PMOS)
+     - 16.3 mV core cascode (xpc2c), then 19.3 and 29.8 mV trim cascodes (xrbc, xrcc); CMFB pair 137.4 mV, tails 58.5 mV
+     - 16.3 mV, the same cascodes
+     - 57.4 deg (85 C 1.98 V), 23.7 dB (85 C 1.62 V)
+   * - xsf_hot (fast NMOS, slow PMOS)
+     - 50.8 mV CMFB pair, tails 104.3 mV
+     - 104.1 mV, core mirror
+     - 56.8 deg (85 C 1.98 V), 26.5 dB (85 C 1.62 V)
+
+At sf the CMFB pair keeps the rule by 0.8 mV. At fs the lvt PMOS cascodes of the reference miss it at both supplies (K2, in the pending file). Every loop regulates with at least 56.8 degrees and 23.7 dB at both mixed corners.
+
+Unit sigma, from ``signoff sim signoff/bakshift.toml spread --corner tt --samples 32 --at code=10``: the relative difference of the two probe units has a sigma of 0.488 % over 32 samples, so one unit's sigma is 0.345 %, against 0.408 % with the standard pair (model record, code 13) and the plan's 1.5 %.
+
+``make review-drift``, f0 at the code held from the 27 C trim, in % of the trimmed f0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code, trimmed f0
+     - -20 C 1.62 / 1.8 / 1.98 V
+     - 27 C 1.62 / 1.98 V
+     - 85 C 1.62 / 1.8 / 1.98 V
+   * - tt, 10, 4.0720 MHz
+     - -1.39, -1.09, -0.85
+     - -0.28, +0.23
+     - -0.27, +0.05, +0.27
+   * - ss, 30, 4.1079 MHz
+     - -2.45, -2.14, -1.87
+     - -0.31, +0.24
+     - -0.38, -0.00, +0.24
+   * - ff, 1, 4.1794 MHz
+     - -0.11, +0.17, +0.41
+     - -0.28, +0.22
+     - -0.09, +0.27, +0.53
+
+The hot end at low supply, which limited the table before (-1.99 % at ss, -1.71 % at tt), now stays within 0.4 %, and the supply span is 0.50 to 0.62 %. The cold end of ss grew to -2.45 %, outside +-1.5 %, and stays in the pending file. The rows f0, f0_mismatch and f0_load are met in the clean-clone run.
+
+``make review-crossings`` on the same cells, with the common-mode loops at both ends of both ranges and headroom at the code that the trim at 1 pF chose (the crossing headroom runs were made again after the save-line fix, K8):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - xs_cold
+     - xf_hot_rc
+     - xf_hot
+   * - trim, f0 at 1 pF and 1.5 pF (code)
+     - 4.0068 and 4.0891 MHz (4, 5)
+     - 4.0544 and 4.0902 MHz (17, 18)
+     - 4.0580 and 4.1321 MHz (7, 8)
+   * - codes, f0 at code 0 and 31, largest step
+     - 3.519 and 6.282 MHz, 4.08 %
+     - 2.560 and 4.845 MHz, 4.87 %
+     - 3.159 and 5.900 MHz, 4.72 %
+   * - cmfb_loop, margin and gain at -20 C 1.62 V
+     - 59.4 deg, 29.6 dB
+     - 61.6 deg, 31.4 dB
+     - 59.7 deg, 30.7 dB
+   * - cmfb_loop at -20 C 1.98 V
+     - 55.9 deg, 33.0 dB
+     - 58.6 deg, 34.1 dB
+     - 56.7 deg, 33.5 dB
+   * - cmfb_loop at 85 C 1.62 V
+     - 60.1 deg, 22.2 dB
+     - 61.0 deg, 27.1 dB
+     - 59.5 deg, 25.7 dB
+   * - cmfb_loop at 85 C 1.98 V
+     - 55.9 deg, 28.0 dB
+     - 58.3 deg, 30.8 dB
+     - 56.5 deg, 29.8 dB
+   * - bias_startup
+     - 4.02 us
+     - 2.71 us
+     - 2.43 us
+   * - unit at codes 0 and 31: S, phase at 5 MHz
+     - 0.57 and 0.45, -0.25 and -0.15 deg
+     - 0.55 and 0.40, -0.25 and -0.15 deg
+     - 0.53 and 0.40, -0.23 and -0.14 deg
+   * - headroom at the trimmed code: smallest, CMFB pair, unit tails
+     - 85.7 mV core mirror, 134.9 mV, 253.0 mV
+     - 68.8 mV core cascode, 173.1 mV, 191.8 mV
+     - 72.7 mV core cascode, 172.0 mV, 276.7 mV
+
+- f0 holds at every crossing within 2.5 % of 4.092 MHz, and the reference starts within 4.1 us.
+- Every common-mode loop regulates with at least 55.9 degrees and 22.2 dB, where the earlier cells had 15.1 dB at xs_cold and 19.7 dB at xf_hot at 85 C 1.62 V.
+- The CMFB input pair keeps at least 134.9 mV at the code each crossing uses, against 9.7 to 12.8 mV before, and every MOS at least 68.8 mV.

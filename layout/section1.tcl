@@ -51,19 +51,24 @@ proc place {type x y} {
 }
 
 # MOS with its gate contact on top only and a metal1 rail along the bottom of its guard ring. The offsets
-# are those of the generator's diffusion, gate contact and outline from the cell origin.
-proc mos {kind w l x y} {
-    place [list ${kind}fet_01v8 w $w l $l nf 1 guard 1 topc 1 botc 0 viagb 100] $x $y
+# are those of the generator's diffusion, gate contact and outline from the cell origin. Two fingers share
+# the drain in the centre, with the sources outside, and a metal1 bridge joins their gate contacts.
+proc mos {kind w l x y {flavour ""} {fingers 1}} {
+    place [list ${kind}fet_01v8$flavour w $w l $l nf $fingers guard 1 topc 1 botc 0 viagb 100] $x $y
     if {$kind eq "n"} {
         lassign {0.155 0.275 0.84} offset gate_offset top_offset
     } else {
         lassign {0.18 0.32 0.92} offset gate_offset top_offset
     }
     set middle [expr {$y - $offset}]
-    set side [expr {$l / 2.0 + 0.145}]
+    set gate [expr {$middle + $w / 2.0 + $gate_offset}]
+    set side [expr {$fingers == 2 ? $l + 0.29 : $l / 2.0 + 0.145}]
+    if {$fingers == 2} {
+        rect metal1 [expr {$x - $l - 0.125}] [expr {$gate - 0.115}] [expr {$x + $l + 0.125}] [expr {$gate + 0.115}]
+    }
     return [dict create kind $kind x $x middle $middle \
         left [expr {$x - $side}] right [expr {$x + $side}] \
-        gate [expr {$middle + $w / 2.0 + $gate_offset}] top [expr {$y + $w / 2.0 + $top_offset}] \
+        gate $gate top [expr {$y + $w / 2.0 + $top_offset}] \
         bottom [expr {$middle - $w / 2.0}] rail [expr {$middle - $w / 2.0 - 0.475}]]
 }
 
@@ -85,6 +90,9 @@ proc hook {device pin track {shift 0.0}} {
         left - right {
             strap [dict get $device $pin] [dict get $device middle] $track
         }
+        centre {
+            strap $x [dict get $device middle] $track
+        }
         top - bottom {
             strap $x [dict get $device $pin] $track
         }
@@ -103,17 +111,17 @@ proc tie {device pin} {
 # Met3 tracks run in channels between the device rows. Supply and bias tracks span the full pitch, so
 # abutting units join them.
 set unit_pitch 13.0
-set unit_height 52.7
+set unit_height 54.7
 set unit_tracks {
     under_tail {vss 0.4 tail 1.2}
-    over_tail {vbn 12.2 s1 13.0 s2 13.0 outn 13.8 outp 13.8 vss 14.6}
-    over_inputs {vss 18.4 inp 19.2 inn 19.2 outn 20.0 outp 20.0 vdd 20.8}
-    over_loads {vbp 43.9 outn 44.7 outp 44.7 vdd 45.5}
-    over_steering {vcmfb 51.5 vdd 52.3}
+    over_tail {vbn 14.2 s1 15.0 s2 15.0 outn 15.8 outp 15.8 vss 16.6}
+    over_inputs {vss 20.4 inp 21.2 inn 21.2 outn 22.0 outp 22.0 vdd 22.8}
+    over_loads {vbp 45.9 outn 46.7 outp 46.7 vdd 47.5}
+    over_steering {vcmfb 53.5 vdd 54.3}
 }
 set unit_spans {
     vss {-6.5 6.5} vdd {-6.5 6.5} vbn {-6.5 6.5} vbp {-6.5 6.5}
-    tail {-4.55 4.55} s1 {-4.55 -2.85} s2 {2.85 4.55} outn {-1.9 -0.35} outp {0.35 1.9}
+    tail {-4.55 4.55} s1 {-4.55 -0.455} s2 {0.455 4.55} outn {-2.645 -0.35} outp {0.35 2.645}
     inp {-4.25 -1.95} inn {1.95 4.25} vcmfb {-2.4 2.4}
 }
 set unit_risers {inp -4.0 inn 4.0 outp 0.75 outn -0.75 vcmfb 0.0}
@@ -124,30 +132,33 @@ proc gm_cell {name dummy} {
     load $name -silent
 
     # DEVICE ROWS
-    set m3 [mos n 8 4 0 6.84]
+    set m3 [mos n 10 4 0 7.84]
     set r1 [resistor 2.6 -4.3 6.84]
     set r2 [resistor 2.6 4.3 6.84]
-    set m1 [mos n 1 1.5 -2.2 16.54]
-    set m2 [mos n 1 1.5 2.2 16.54]
-    set m4 [mos p 20 4 -3.3 32.52]
-    set m5 [mos p 20 4 3.3 32.52]
-    set m6 [mos p 3 0.75 -2.0 48.52]
-    set m7 [mos p 3 0.75 2.0 48.52]
-    rect nwell -6.5 21.6 6.5 50.94
+    set m1 [mos n 0.5 1.5 -2.445 18.54 _lvt 2]
+    set m2 [mos n 0.5 1.5 2.445 18.54 _lvt 2]
+    set m4 [mos p 20 4 -3.3 34.52]
+    set m5 [mos p 20 4 3.3 34.52]
+    set m6 [mos p 3 0.75 -2.0 50.52]
+    set m7 [mos p 3 0.75 2.0 50.52]
+    rect nwell -6.5 23.6 6.5 52.94
 
     # TERMINALS
     foreach {device pin channel net} {
         m3 gate over_tail vbn       m3 left under_tail vss       m3 right under_tail tail
         r1 top over_tail s1         r1 bottom under_tail tail
         r2 top over_tail s2         r2 bottom under_tail tail
-        m1 left over_tail s1        m1 right over_tail outn      m1 gate over_inputs inp
-        m2 right over_tail s2       m2 left over_tail outp       m2 gate over_inputs inn
+        m1 left over_tail s1        m1 right over_tail s1        m1 centre over_tail outn
+        m2 left over_tail s2        m2 right over_tail s2        m2 centre over_tail outp
+        m1 gate over_inputs inp     m2 gate over_inputs inn
         m1 bulk over_tail vss       m2 bulk over_tail vss
         m4 left over_inputs vdd     m4 right over_inputs outn    m4 gate over_loads vbp
         m5 right over_inputs vdd    m5 left over_inputs outp     m5 gate over_loads vbp
         m6 left over_loads vdd      m6 right over_loads outn     m6 gate over_steering vcmfb
         m7 right over_loads vdd     m7 left over_loads outp      m7 gate over_steering vcmfb
     } {
+        # the bulk strap of a two-finger pair runs between its outer source and its drain
+        set shift [expr {$device eq "m1" ? -0.895 : ($device eq "m2" ? 0.895 : 0.0)}]
         set device [set $device]
         if {$dummy} {
             set net [expr {[dict get $device kind] eq "p" ? "vdd" : "vss"}]
@@ -155,7 +166,7 @@ proc gm_cell {name dummy} {
         if {$net in {vdd vss} && $pin in {left right} && [dict get $device kind] ne "r"} {
             tie $device $pin
         }
-        hook $device $pin [dict get $unit_tracks $channel $net]
+        hook $device $pin [dict get $unit_tracks $channel $net] $shift
     }
 
     # TRACKS
@@ -268,7 +279,7 @@ proc cmfb_cell {name} {
     set x 1.0
     foreach {device w l gate left right} {
         m3a 16 2 biasn vss tail  m3b 16 2 biasn vss tail  m3c 16 2 biasn vss tail
-        m13 16 2 biasn vss biasn  m10 8 4 vbn vss biasp
+        m13 16 2 biasn vss biasn  m10 10 4 vbn vss biasp
         m1 1 0.5 sense tail mirror  m2 1 0.5 vcm tail vcmfb
     } {
         set half [expr {$l / 2.0 + 0.925}]

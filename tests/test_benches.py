@@ -100,10 +100,25 @@ def test_headroom_finds_every_mos(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt leaf a b\nxm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n"
                      "xm2 a b 0 0 sky130_fd_pr__pfet_01v8 w=1 l=1\nxr a b 0 sky130_fd_pr__res_high_po w=1 l=1\n.ends leaf\n"
-                     ".subckt top a b\nxl1 a b leaf\nxl2 a\n+ b leaf\n.ends top\n")
+                     ".subckt top a b\nxl_1 a b leaf\nxl_2 a\n+ b leaf\n"
+                     "xbase12 a b 0 0 sky130_fd_pr__pfet_01v8 w=4 l=8\n"
+                     "X17 a b 0 0 sky130_fd_pr__nfet_01v8_lvt ad=1 w=2 l=0.5\n.ends top\n")
     found = list(headroom.devices(headroom.subcircuits([cells]), "top", "xdut"))
-    assert found == [("n", "m.xdut.xl1.xm1.msky130_fd_pr__nfet_01v8"), ("p", "m.xdut.xl1.xm2.msky130_fd_pr__pfet_01v8"),
-                     ("n", "m.xdut.xl2.xm1.msky130_fd_pr__nfet_01v8"), ("p", "m.xdut.xl2.xm2.msky130_fd_pr__pfet_01v8")]
+    assert found == [("n", "m.xdut.xl_1.xm1.msky130_fd_pr__nfet_01v8", "leaf.xm1"),
+                     ("p", "m.xdut.xl_1.xm2.msky130_fd_pr__pfet_01v8", "leaf.xm2"),
+                     ("n", "m.xdut.xl_2.xm1.msky130_fd_pr__nfet_01v8", "leaf.xm1"),
+                     ("p", "m.xdut.xl_2.xm2.msky130_fd_pr__pfet_01v8", "leaf.xm2"),
+                     ("p", "m.xdut.xbase12.msky130_fd_pr__pfet_01v8", "top.xbase"),
+                     ("n", "m.xdut.x17.msky130_fd_pr__nfet_01v8_lvt", "top nfet_01v8_lvt W=2 L=0.5 gate b")]
+
+
+def test_headroom_takes_the_last_definition(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt leaf a b\nxm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends leaf\n"
+                     ".subckt leaf a b\nxm2 a b 0 0 sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends leaf\n"
+                     ".subckt top a b\nxl a b leaf\n.ends top\n")
+    found = list(headroom.devices(headroom.subcircuits([cells]), "top", "xdut"))
+    assert found == [("p", "m.xdut.xl.xm2.msky130_fd_pr__pfet_01v8", "leaf.xm2")]
 
 
 def test_condition_refuses_a_garbled_load(monkeypatch, tmp_path):
@@ -174,3 +189,29 @@ def test_section1_fixture_loads_node1_with_the_next_stage_of_each_path():
     assert sum(line.split()[1:3] == ["n1q_p", "n1q_n"] for line in loads) == 4
     assert all(line.split()[-1] == "gm_unit" for line in loads)
     assert {"rhold_n2i_p n2i_p vcm 1000", "rhold_n2q_n n2q_n vcm 1000"} <= set(lines)
+
+
+# NGSPICE COMMAND BUFFER
+
+def test_command_lines_fill_each_line_up_to_the_limit():
+    words = [f"v(node{index:03d})" for index in range(10)]
+    lines = bench.command_lines("save", words, limit=40)
+    assert all(len(line) <= 40 for line in lines)
+    assert len(lines) == 4
+    assert [word for line in lines for word in line.split()[1:]] == words
+    assert all(line.startswith("save ") for line in lines)
+
+
+def test_command_lines_keep_the_real_limit():
+    words = ["@m.xdut.xbias.xpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]"] * 60
+    lines = bench.command_lines("save", words)
+    assert len(lines) == 4 and max(map(len, lines)) <= 1023
+
+
+def test_command_lines_refuse_a_word_that_cannot_fit():
+    with pytest.raises(bench.BenchError):
+        bench.command_lines("save", ["x" * 40], limit=40)
+
+
+def test_command_lines_of_nothing_is_nothing():
+    assert bench.command_lines("save", []) == []

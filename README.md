@@ -56,7 +56,7 @@ Section1 alone, drawn and extracted:
 | iin_p, iin_n, qin_p, qin_n | input | I and Q IF inputs, common mode at vcm; the wanted side has Q lagging I by 90 degrees |
 | iout_p, iout_n, qout_p, qout_n | output | filtered I and Q at node 3, common mode at vcm; load 0.5 to 1.5 pF per side, capacitive only |
 | t0 to t4 | input | trim code, t4 the most significant bit, CMOS levels |
-| vcm | output | common-mode reference, about 1.28 V at typical; capacitive load up to 10 pF, DC load below 40 nA |
+| vcm | output | common-mode reference, about 1.11 V at typical (1.07 to 1.19 V over the corners); capacitive load up to 10 pF, DC load below 40 nA |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The outputs are the last ladder node itself, so their load is part of C3. The trim must be run with the product's own output load, and the trim bench is run at both ends of the permitted range.
@@ -77,7 +77,7 @@ python3 model/error_budget.py --gain-pct 0.5 --phase-deg 0.5 --no-filter     # i
 
 ## Section1 layout
 
-The first I/Q section is drawn by `layout/section1.tcl` from the kit's Magic device generators, 403 by 268 um. The cross-coupling units of both paths alternate in one row with dummies at the ends, the input units alternate the same way, and each path's C1 array is common-centroid in a ring of dummies, with the Q half mirrored from the I half. `signoff/section1.toml` checks its DRC, LVS and extraction and judges it alone on its pole (row pole) and on the ratio of the pole's centre to its half bandwidth (row pole_ratio). Every row of `signoff/bakshift.toml` simulates the extracted section1, and `doc/layout_results.rst` sets those figures beside the schematic's. `make layout-png` draws `doc/section1_layout.png`.
+The first I/Q section is drawn by `layout/section1.tcl` from the kit's Magic device generators, 403 by 272 um. The cross-coupling units of both paths alternate in one row with dummies at the ends, the input units alternate the same way, and each path's C1 array is common-centroid in a ring of dummies, with the Q half mirrored from the I half. `signoff/section1.toml` checks its DRC, LVS and extraction and judges it alone on its pole (row pole) and on the ratio of the pole's centre to its half bandwidth (row pole_ratio). Every row of `signoff/bakshift.toml` simulates the extracted section1, and `doc/layout_results.rst` sets those figures beside the schematic's. `make layout-png` draws `doc/section1_layout.png`.
 
 ![section1](doc/section1_layout.png)
 
