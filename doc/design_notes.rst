@@ -8,7 +8,7 @@ Transconductor unit
 
 The unit is a source-degenerated lvt NMOS pair (W=1 L=1.5, 3.3 kOhm poly per side) on a W=10 L=4 tail, with split PMOS loads. Five eighths of the load current comes from W=20 L=4 devices on vbp, which the trim sets in proportion to the tail, and three eighths from W=3 L=0.75 devices on the node's vcmfb line. The tail and the loads are wide for their current so that both stay saturated at code 31 with vcm at its cold and hot values. The pair is lvt so that vcm sits lower, which gives the CMFB input pair its room (see the section on that room below). The loads are wide and the vcmfb share is large for the common-mode loop gain at ff 85 C 1.62 V and code 31. With W=6 loads and a quarter share, the loads sat about 50 mV from triode there, and their output conductance held the loop gain near 11 dB. The pair runs near gm/ID of 9, where the unit's excess phase at 5 MHz stays between -0.16 and -0.38 degrees and its two-tone IM3 at 25 mV per tone is -45 to -64 dBc over the codes and corners.
 
-We accepted a lower tracking slope than the plan's budget of S of at least 0.6. S is 0.43 to 0.66 over the codes and corners, so the trim needs a wider current range. The LSB is therefore 8.6 % of the code-0 current instead of 5 %, and the largest f0 step is about 5 % at code 0, against the plan's 3.2 %. The steps fall to 1 % at the top codes. The trim_reach row and the trim-code sweep check that every part still lands within 2.5 % of 4.092 MHz.
+We accepted a lower tracking slope than the plan's budget of S of at least 0.6. S is 0.43 to 0.66 over the codes and corners, so the trim needs a wider current range. The LSB is therefore 7.4 % of the code-0 current (2 of 27 DAC units) instead of 5 %, and the largest f0 step is 4.3 to 4.6 % at the three corners (4.1 to 4.9 % at the crossings), from code 0 to 1, against the plan's 3.2 %. The steps fall to 1 % at the top codes. The trim_reach row and the trim-code sweep check that every part still lands within 2.5 % of 4.092 MHz.
 
 Common-mode feedback
 --------------------
@@ -67,7 +67,7 @@ The trim search runs at 27 C and 1.8 V with 91-point sweeps from 2 to 6.5 MHz, a
 
 The permitted output load is 0.5 to 1.5 pF per side, with no resistive load. The trim bench takes the load from the run's cload parameter and trims with it, and the rows f0_load and bw_load run it at both ends of that range.
 
-Trimmed f0 of every mismatch sample must lie within 2.5 % of 4.092 MHz (row trim_reach). The tolerance is wider than half the plan's 3.2 % step, because our largest step, at code 0, is about 5 %, and a fast part lands near code 3, where the step is 4.0 %. A sample at the end of the trim range that falls short, typically by 5 % or more, fails this row whatever its image rejection.
+Trimmed f0 of every mismatch sample must lie within 2.5 % of 4.092 MHz (row trim_reach). The tolerance is wider than half the plan's 3.2 % step, because our largest step, from code 0 to 1, is 4.3 to 4.9 %, and a fast part lands at code 0 or 1. A sample at the end of the trim range that falls short, typically by 5 % or more, fails this row whatever its image rejection.
 
 Attempts on the f0 rows at the extremes
 ---------------------------------------
@@ -148,9 +148,9 @@ We took the lvt input pair rather than a matched drop on both CMFB inputs:
 
 - The unit's input pair and the vcm replica's input device are nfet_01v8_lvt. vcm falls by the difference in VGS, while the unit's source node, and with it the tail's VDS, stays where it was. The CMFB pair stays nfet_01v8, so its threshold does not follow vcm down, and the unit loads, the vcmfb devices and the replica's PMOS source gain the same difference.
 - A matched drop needs a current sink or a divider on each of the six sense nodes and a second reference line from the bias, and a mismatch of the two drops moves the output common mode. The lvt pair adds no device and no line.
-- Each side of the pair is two W=0.5 L=1.5 fingers. A single W=1 L=1.5 lvt device has 400 nS of output conductance at 3.1 uA (ss -20 C, VDS 0.76 V), 1.6 times the standard device's 250 nS, which raised the unit's output conductance from 179 to 227 nS and took the node 1 pole ratio 2 % down. The narrow fingers have 312 nS for a side at 5 % less gm and the same gate area.
+- Each side of the pair is two W=0.5 L=1.5 fingers. A single W=1 L=1.5 lvt device has 400 nS of output conductance at 3.1 uA (ss -20 C, VDS 0.76 V), 1.6 times the standard device's 250 nS, which raised the unit's output conductance from 179 to 227 nS and took the node 1 pole ratio 2 % down. In the same deck the two narrow fingers of a side have 312 nS at 5 % less gm and the same gate area.
 - The tails got room of their own: W=10 L=4 in place of W=8, with the trim's three tail diodes W=10, its five half-tail copies for vbp W=5 and the CMFB's tail copy W=10, so every ratio holds. The unit cell of section1 is 2 um taller for it.
-- The lvt pair gave the CMFB pair about 105 mV at ff 85 C 1.62 V code 31 but the tails about 48 mV, more than the 24 mV that the wider tail alone explains, because the replica runs at a lower current density than the unit's pair. The replica's PTAT drop is 10 % shorter, which lowers vcm by about 45 mV hot and shares the room between the two.
+- The lvt pair gave the CMFB pair about 105 mV at ff 85 C 1.62 V code 31 but the tails about 48 mV, more than the 24 mV that the wider tail alone explains (the rest was not separated). The replica's PTAT drop is 10 % shorter, which lowers vcm by about 45 mV hot and shares the room between the two.
 - The trim is unchanged, with a base of 27 units and 2 a code step.
 
 vcm is 1.11 V at tt 27 C 1.8 V, 1.07 V at ss -20 C 1.62 V and 1.19 V at ff 85 C 1.98 V (headroom bench, whole filter, extracted section1), about 0.17 V lower than before. It stays the pin for the mixer's output common mode.

@@ -479,7 +479,7 @@ A fresh review read the plan's part beyond the specification (the first release,
      - major
      - lvt input pair in the unit and in the vcm replica, two W=0.5 L=1.5 fingers a side, the CMFB pair standard. Tails W=10 L=4 with the trim's tail diodes, the vbp half-tail copies and the CMFB's tail copy scaled alike. The replica's PTAT drop 10 % shorter.
      - ``make review-headroom`` at the four points; row cmfb_gain at codes 0 and 31 at both ends of both ranges; row cmfb_pm
-     - Every MOS at least 70 mV beyond saturation at the four points (tails 70.1 mV, CMFB pair 71.9 mV at ff 85 C 1.62 V code 31, extracted section1). cmfb_gain and cmfb_pm met, figures in the README.
+     - Every MOS at least 66 mV beyond saturation at the four points (tails 66.1 mV, CMFB pair 75.4 mV at ff 85 C 1.62 V code 31, extracted section1). cmfb_gain at least 23.9 dB and cmfb_pm at least 54.7 degrees in the clean-clone run named in the README. At the crossings the CMFB pair keeps at least 134.9 mV at the code the part uses.
    * - H2
      - Once sections 2 and 3 are drawn, the faults that patch only ``cells/cmfb.spice`` and ``cells/section2.spice`` change the LVS reference and nothing simulated.
      - blocker

@@ -1528,3 +1528,53 @@ The hot end at low supply, which limited the table before (-1.99 % at ss, -1.71 
 - f0 holds at every crossing within 2.5 % of 4.092 MHz, and the reference starts within 4.1 us.
 - Every common-mode loop regulates with at least 55.9 degrees and 22.2 dB, where the earlier cells had 15.1 dB at xs_cold and 19.7 dB at xf_hot at 85 C 1.62 V.
 - The CMFB input pair keeps at least 134.9 mV at the code each crossing uses, against 9.7 to 12.8 mV before, and every MOS at least 68.8 mV.
+
+CI time of the first release
+----------------------------
+
+The clean-clone ``.ci/run`` of commit 6ef015f (empty HOME, 8 cores) took 24.3 minutes, with the build, 204 tests, both configurations and the pending list, and its first two minutes overlapped the end of a review run. Time of every bench, summed over its points (wall time of each point, with eight points running at once), from the run folders' time stamps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Points
+     - Time
+   * - trim
+     - 147
+     - 3245 s
+   * - irr
+     - 48
+     - 1596 s
+   * - bias_startup
+     - 12
+     - 707 s
+   * - cmfb_loop
+     - 12
+     - 706 s
+   * - im3
+     - 9
+     - 602 s
+   * - noise
+     - 6
+     - 274 s
+   * - function
+     - 3
+     - 262 s
+   * - model
+     - 3
+     - 139 s
+   * - cmfb_inputs_exchanged (fault)
+     - 12
+     - 734 s
+   * - bias_startup_open (fault)
+     - 12
+     - 570 s
+   * - section2_cross_units_dropped (fault)
+     - 3
+     - 142 s
+   * - section1_pole (section1 configuration)
+     - 3
+     - 27 s
+
+signoff reported 978 s for the rows of the filter and 414 s for its faults, and about 2 minutes for the section1 configuration with its DRC, LVS, extraction and fault.

@@ -16,38 +16,51 @@ Bakshift is a third-order Butterworth complex (polyphase) Gm-C bandpass filter f
 
 ## Results
 
-The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a clean clone of commit a6402e9, with an empty HOME, which took 18.5 minutes on 8 cores. Every row of the whole filter simulates section1 drawn and extracted (capacitance only), with the other blocks as schematics with estimated wire loads; the model row compares the Verilog-A model with the same transistors. `signoff run signoff/bakshift.toml` ended in SIGNOFF OPEN: only the own row cmfb_gain misses and is listed in `signoff/pending` with its reason, every row of the specification is met, and its three planted faults were caught. `signoff run signoff/section1.toml` ended in SIGNOFF PASS with its layout fault caught. The schematic figures beside these are in `doc/layout_results.rst`, and `doc/datasheet.rst` gives them as a datasheet. Only a last line of SIGNOFF PASS from `signoff` is signed off.
+The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a clean clone of commit 6ef015f, with an empty HOME, which took 24.3 minutes on 8 cores (204 tests passed). Every row of the whole filter simulates section1 drawn and extracted (capacitance only), with the other blocks as schematics with estimated wire loads; the model row compares the Verilog-A model with the same transistors. Both configurations ended in SIGNOFF PASS: `signoff run signoff/bakshift.toml` with every row met and its three planted faults caught, and `signoff run signoff/section1.toml` with its layout fault caught. The schematic figures beside these are in `doc/layout_results.rst`, and `doc/datasheet.rst` gives them as a datasheet. Only a last line of SIGNOFF PASS from `signoff` is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Centre frequency after trim, held across supply and temperature | at least 3.8874, at most 4.2966 | 4.0044 | MHz | ff temp=85 vdd=1.62 | 4.0044 | 4.1392 | met on the schematic |
-| -3 dB bandwidth after trim | at least 2.2 | 2.3647 | MHz | ss temp=85 vdd=1.62 | 2.3647 | 2.4839 | met on the schematic |
-| Centre frequency before trim, at the nominal code, 27 C and 1.8 V; its spread over corners is reported | no limit | 4.2935 | MHz | tt temp=-20 vdd=1.62 | 3.3312 | 5.6268 | measured on the schematic (stretch) |
-| Image rejection, response at +4.092 MHz against -4.092 MHz, after trim, worst of the mismatch run | at least 30 | 43.403 | dB | ss sample 3 | 43.403 | 47.933 | met on the schematic |
-| Image rejection, stretch goal | at least 35 | 43.403 | dB | ss sample 3 | 43.403 | 47.933 | met on the schematic (stretch) |
-| Integrated differential output noise, 2.9 to 5.3 MHz, from .noise | at most 200 | 105.39 | uVrms | ff temp=85 | 86.291 | 105.39 | met on the schematic |
-| Two-tone IM3, quadrature tones at 3.7 and 4.3 MHz of 50 mVpp differential each, low supply | at most -35 | -51.459 | dBc | ff vdd=1.62 | -52.493 | -51.459 | met on the schematic |
-| Power at typical, 1.8 V, 27 C, after trim, from a transient | at most 3 | 2.0784 | mW | tt | 2.0784 | 2.0784 | met on the schematic |
-| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at typical | at least 30 | 47.539 | dB | tt | 47.539 | 47.539 | met on the schematic |
-| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at every corner | at least 30 | 47.539 | dB | tt | 47.539 | 47.819 | met on the schematic |
-| Phase margin of each common-mode feedback loop, with its node's real load | at least 45 | 56.017 | deg | ff temp=-20 vdd=1.98 | 56.017 | 66.191 | met on the schematic |
-| Constant-gm bias start-up: time from the supply ramp's end until its current settles within 2 % | at most 20 | 5.2235 | us | ss temp=-20 vdd=1.62 | 1.4073 | 5.2235 | met on the schematic |
-| Verilog-A model against transistors on centre frequency, same corner (model) | at most 1.5 | 0.27978 | % | ss | 0.034349 | 0.27978 | met on the schematic |
-| Two-tone IM3 as the im3 row, at both ends of the temperature range on every process corner, code held from the 27 C trim | at most -35 | -43.391 | dBc | ff temp=-20 vdd=1.62 | -63.612 | -43.391 | met on the schematic |
-| Trimmed f0 of every mismatch sample at 27 C and 1.8 V, within 2.5 % of 4.092 MHz, so no sample runs out of trim range | at least 3.9897, at most 4.1943 | 4.1683 | MHz | ff sample 5 | 4.0239 | 4.1683 | met on the schematic |
-| Centre frequency after trim in every mismatch sample, at both ends of the temperature range, low supply and the largest permitted load | at least 3.8874, at most 4.2966 | 3.9552 | MHz | ff cload=1.5p temp=85 vdd=1.62 sample 11 | 3.9552 | 4.1857 | met on the schematic |
-| -3 dB bandwidth after trim in every mismatch sample, at the same points as f0_mismatch | at least 2.2 | 2.3337 | MHz | ss cload=1.5p temp=85 vdd=1.62 sample 5 | 2.3337 | 2.5183 | met on the schematic |
-| Low-frequency gain of each common-mode loop, at least 20 dB, so the loop still regulates where the margin is read | at least 20 | 15.903 | dB | ff temp=85 vdd=1.62 | 15.903 | 34.043 | missed on the schematic |
+| Centre frequency after trim, held across supply and temperature | at least 3.8874, at most 4.2966 | 4.2013 | MHz | ff temp=85 vdd=1.98 | 4.0072 | 4.2013 | met on the schematic |
+| -3 dB bandwidth after trim | at least 2.2 | 2.3948 | MHz | ss temp=-20 vdd=1.62 | 2.3948 | 2.5089 | met on the schematic |
+| Centre frequency before trim, at the nominal code, 27 C and 1.8 V; its spread over corners is reported | no limit | 4.3255 | MHz | tt temp=-20 vdd=1.62 | 3.2665 | 5.8094 | measured on the schematic (stretch) |
+| Image rejection, response at +4.092 MHz against -4.092 MHz, after trim, worst of the mismatch run | at least 30 | 43.601 | dB | ss sample 5 | 43.601 | 47.82 | met on the schematic |
+| Image rejection, stretch goal | at least 35 | 43.601 | dB | ss sample 5 | 43.601 | 47.82 | met on the schematic (stretch) |
+| Integrated differential output noise, 2.9 to 5.3 MHz, from .noise | at most 200 | 88.316 | uVrms | ff temp=85 | 70.262 | 88.316 | met on the schematic |
+| Two-tone IM3, quadrature tones at 3.7 and 4.3 MHz of 50 mVpp differential each, low supply | at most -35 | -51.255 | dBc | ff vdd=1.62 | -53.394 | -51.255 | met on the schematic |
+| Power at typical, 1.8 V, 27 C, after trim, from a transient | at most 3 | 1.9877 | mW | tt | 1.9877 | 1.9877 | met on the schematic |
+| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at typical | at least 30 | 47.548 | dB | tt | 47.548 | 47.548 | met on the schematic |
+| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at every corner | at least 30 | 47.141 | dB | ff | 47.141 | 47.708 | met on the schematic |
+| Phase margin of each common-mode feedback loop, with its node's real load | at least 45 | 54.697 | deg | ff temp=-20 vdd=1.98 | 54.697 | 62.911 | met on the schematic |
+| Constant-gm bias start-up: time from the supply ramp's end until its current settles within 2 % | at most 20 | 5.1901 | us | ss temp=-20 vdd=1.62 | 1.3624 | 5.1901 | met on the schematic |
+| Verilog-A model against transistors on centre frequency, same corner (model) | at most 1.5 | 0.33095 | % | ss | 0.016834 | 0.33095 | met on the schematic |
+| Two-tone IM3 as the im3 row, at both ends of the temperature range on every process corner, code held from the 27 C trim | at most -35 | -43.584 | dBc | ff temp=-20 vdd=1.62 | -64.46 | -43.584 | met on the schematic |
+| Trimmed f0 of every mismatch sample at 27 C and 1.8 V, within 2.5 % of 4.092 MHz, so no sample runs out of trim range | at least 3.9897, at most 4.1943 | 4.0019 | MHz | ff sample 7 | 4.0019 | 4.1673 | met on the schematic |
+| Centre frequency after trim in every mismatch sample, at both ends of the temperature range, low supply and the largest permitted load | at least 3.8874, at most 4.2966 | 3.9059 | MHz | ss cload=1.5p temp=-20 vdd=1.62 sample 3 | 3.9059 | 4.1638 | met on the schematic |
+| -3 dB bandwidth after trim in every mismatch sample, at the same points as f0_mismatch | at least 2.2 | 2.3321 | MHz | ss cload=1.5p temp=-20 vdd=1.62 sample 3 | 2.3321 | 2.4814 | met on the schematic |
+| Low-frequency gain of each common-mode loop, at least 20 dB, so the loop still regulates where the margin is read | at least 20 | 23.858 | dB | ff temp=85 vdd=1.62 | 23.858 | 34.282 | met on the schematic |
 | Current left in the bias start-up device and the trim start-up assist after each supply ramp, at code 0 | at most 10 | 0.0034793 | nA | ff temp=85 vdd=1.98 | 3.1514e-07 | 0.0034793 | met on the schematic |
-| Centre frequency after trim with 0.5 pF and 1.5 pF per output side, the ends of the permitted load, trimmed with the same load | at least 3.8874, at most 4.2966 | 3.9744 | MHz | ff cload=1.5p temp=85 vdd=1.62 | 3.9744 | 4.1322 | met on the schematic |
-| -3 dB bandwidth after trim at the ends of the permitted load | at least 2.2 | 2.3464 | MHz | ss cload=1.5p temp=85 vdd=1.62 | 2.3464 | 2.4835 | met on the schematic |
+| Centre frequency after trim with 0.5 pF and 1.5 pF per output side, the ends of the permitted load, trimmed with the same load | at least 3.8874, at most 4.2966 | 3.9832 | MHz | ss cload=1.5p temp=-20 vdd=1.62 | 3.9832 | 4.1697 | met on the schematic |
+| -3 dB bandwidth after trim at the ends of the permitted load | at least 2.2 | 2.3754 | MHz | ss cload=1.5p temp=-20 vdd=1.62 | 2.3754 | 2.4916 | met on the schematic |
 
-Section1 alone, drawn and extracted:
+Section1 alone, drawn and extracted. This table comes from `signoff run signoff/section1.toml --release` in the same clean clone, which replaced the plain run's build folder; both runs passed the same three rows on the same commit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Centre of section1's complex pole, the peak of its I response to a +f input with the node 2 inputs at vcm, after trim at 27 C and 1.8 V, held at the corner's supply and temperature | at least 3.8874, at most 4.2966 | 4.0023 | MHz | ss | 4.0023 | 4.0771 | met |
-| Centre of section1's pole over its half bandwidth at the trim point, within 2 % of the schematic's figure at every corner | at least 2.947, at most 3.055 | 3.0149 |  | ff | 2.9902 | 3.0149 | met |
+| Centre of section1's complex pole, the peak of its I response to a +f input with the node 2 inputs at vcm, after trim at 27 C and 1.8 V, held at the corner's supply and temperature | at least 3.8874, at most 4.2966 | 3.9835 | MHz | ss | 3.9835 | 4.1964 | met |
+| Centre of section1's pole over its half bandwidth at the trim point, within 2 % of the schematic's figure at every corner | at least 2.947, at most 3.027 | 2.9601 |  | ss | 2.9601 | 2.9706 | met |
+
+## First release
+
+The first release is commit 6ef015f. In the clean clone of the results above, after `.ci/run`, the release bars were run on each configuration:
+
+| Command | Last line | Named as open |
+|---|---|---|
+| `signoff run signoff/section1.toml --release` | `SIGNOFF PASS section1: 6 passed; not applicable: lef, rebuilt, goals` | nothing |
+| `signoff run signoff/bakshift.toml --release` | `SIGNOFF PASS bakshift: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` | nothing |
+
+The release run of the filter gave the same table as the plain run. `signoff/pending` still holds two of the project's own review items, which no row of either configuration judges: the drift table at a held code, -2.45 % at ss -20 C 1.62 V against the design's window of 1.5 %, and the lvt PMOS cascodes of the reference at 16 to 30 mV at the mixed corner with slow NMOS and fast PMOS, against the design's rule of 50 mV. Both are described in `doc/design_notes.rst` and `doc/review_runs.rst`.
+
+The release frees the common-mode loop at the top code: the unit's input pair is lvt (two W=0.5 L=1.5 fingers a side), so vcm sits about 0.17 V lower while the tails keep their VDS, the tails are W=10, and the CMFB input pair keeps at least 75 mV beyond saturation at code 31 at ss -20 C, ss 85 C and ff 85 C, all at 1.62 V, where every MOS keeps at least 66 mV (`make review-headroom`).
 
 ## Pins
 
@@ -100,7 +113,7 @@ make check    # the measurement tests, then signoff run on every configuration i
 | benches | the Python command benches and their shared measurement code |
 | layout | the Magic Tcl script of section1 and the script that renders its picture |
 | signoff | the sign-off configurations, the locked limits copies and the pending list |
-| review | the crossing corners of the review runs, which CI does not run |
+| review | the crossing and mixed corners of the review runs, which CI does not run |
 | model | the Verilog-A model, the error budget, the budget sweep and the model record |
 | tests | tests of the measurement code, the model scripts and the error budget, and the planted faults |
 | doc | the datasheet and its plots and data, design notes, the review table, review runs, design failures and the schematic against extracted table |
