@@ -52,7 +52,8 @@ proc place {type x y} {
 
 # MOS with its gate contact on top only and a metal1 rail along the bottom of its guard ring. The offsets
 # are those of the generator's diffusion, gate contact and outline from the cell origin. Two fingers share
-# the drain in the centre, with the sources outside, and a metal1 bridge joins their gate contacts.
+# the drain in the centre, with the sources outside, and a metal1 bridge joins their gate contacts. Their bulk
+# strap runs between the drain and the source on the side away from the cell centre, so mirrored pairs match.
 proc mos {kind w l x y {flavour ""} {fingers 1}} {
     place [list ${kind}fet_01v8$flavour w $w l $l nf $fingers guard 1 topc 1 botc 0 viagb 100] $x $y
     if {$kind eq "n"} {
@@ -63,11 +64,13 @@ proc mos {kind w l x y {flavour ""} {fingers 1}} {
     set middle [expr {$y - $offset}]
     set gate [expr {$middle + $w / 2.0 + $gate_offset}]
     set side [expr {$fingers == 2 ? $l + 0.29 : $l / 2.0 + 0.145}]
+    set bulk 0.0
     if {$fingers == 2} {
+        set bulk [expr {($x < 0 ? -1 : 1) * $side / 2.0}]
         rect metal1 [expr {$x - $l - 0.125}] [expr {$gate - 0.115}] [expr {$x + $l + 0.125}] [expr {$gate + 0.115}]
     }
     return [dict create kind $kind x $x middle $middle \
-        left [expr {$x - $side}] right [expr {$x + $side}] \
+        left [expr {$x - $side}] right [expr {$x + $side}] bulk $bulk \
         gate $gate top [expr {$y + $w / 2.0 + $top_offset}] \
         bottom [expr {$middle - $w / 2.0}] rail [expr {$middle - $w / 2.0 - 0.475}]]
 }
@@ -97,7 +100,7 @@ proc hook {device pin track {shift 0.0}} {
             strap $x [dict get $device $pin] $track
         }
         bulk {
-            strap [expr {$x + $shift}] [dict get $device rail] $track
+            strap [expr {$x + [dict get $device bulk] + $shift}] [dict get $device rail] $track
         }
     }
 }
@@ -157,8 +160,6 @@ proc gm_cell {name dummy} {
         m6 left over_loads vdd      m6 right over_loads outn     m6 gate over_steering vcmfb
         m7 right over_loads vdd     m7 left over_loads outp      m7 gate over_steering vcmfb
     } {
-        # the bulk strap of a two-finger pair runs between its outer source and its drain
-        set shift [expr {$device eq "m1" ? -0.895 : ($device eq "m2" ? 0.895 : 0.0)}]
         set device [set $device]
         if {$dummy} {
             set net [expr {[dict get $device kind] eq "p" ? "vdd" : "vss"}]
@@ -166,7 +167,7 @@ proc gm_cell {name dummy} {
         if {$net in {vdd vss} && $pin in {left right} && [dict get $device kind] ne "r"} {
             tie $device $pin
         }
-        hook $device $pin [dict get $unit_tracks $channel $net] $shift
+        hook $device $pin [dict get $unit_tracks $channel $net]
     }
 
     # TRACKS
