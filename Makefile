@@ -132,13 +132,19 @@ datasheet: model-record budget-sweep
 # LAYOUT
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png schematics
 
-layout: build/layout/section1.gds
+# The section schematics are written from the count table first, so that a changed count moves the drawing
+# and its LVS reference together.
+SECTION_GDS := $(foreach n,1 2 3,build/layout/section$(n).gds)
+layout: schematics $(SECTION_GDS)
 
-build/layout/section1.gds: layout/section1.tcl cells/section1.spice cells/gm_unit.spice cells/cmfb.spice
+schematics:
+	$(PYTHON) cells/make_sections.py
+
+build/layout/section%.gds: layout/section%.tcl layout/helpers.tcl cells/ladder.txt
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/section1.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null
 	test -s $@
 
 layout-png: doc/section1_layout.png
