@@ -13,8 +13,7 @@ from ngspice import COMMAND_LIMIT, Ngspice, SimulationError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
-# section1 is a listed cell and comes with $SIGNOFF_NETLIST, drawn and extracted or as its schematic
-SECTIONS = [CELLS / f"section{index}.spice" for index in (2, 3)]
+# The sections are listed cells and come with $SIGNOFF_NETLIST, drawn and extracted or as their schematics
 TOP = CELLS / "bakshift.spice"
 
 F_IF = 4.092e6
@@ -69,10 +68,10 @@ def spice_value(text):
 
 
 def deck(point, title, fixture, top=True, cells=None):
-    """The bench deck; cells replaces the schematic sections and the top where a bench brings its own."""
+    """The bench deck; cells replaces the top where a bench brings its own."""
     lines = [f"* {title}", f".include {point['header']}", f".include {point['netlist']}"]
     if cells is None:
-        cells = SECTIONS + ([TOP] if top else [])
+        cells = [TOP] if top else []
     lines += [f".include {path}" for path in cells]
     return "\n".join(lines + fixture + [".end"])
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from filter import BITS, SECTIONS, BenchError, TOP, Filter, condition, filter_fixture, report, run, spice_lines
+from filter import BITS, BenchError, TOP, Filter, condition, filter_fixture, report, run, spice_lines
 
 MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
        "sky130_fd_pr__pfet_01v8_lvt"}
@@ -16,8 +16,9 @@ EXTRACTED = re.compile(r"^x\d+$")
 # Bit switches carry no current, and start-up devices are off or in triode once the reference is up.
 NOT_SATURATED = re.compile(r"^xtrim\.(xs\d|xo\d|xkick|xkickup\d|xdetect)\.|^xbias\.(xstart|xsense|xsup)\.")
 OFF_AMPS = 1e-9
-PAIR = [f"m.xdut.xs2.xcmi.{device}.msky130_fd_pr__nfet_01v8" for device in ("xm1", "xm2")]
-TAIL = "m.xdut.xs2.xig1_0.xm3.msky130_fd_pr__nfet_01v8"
+# node 2's CMFB input pair and unit tails, by schematic name or, extracted, by their group's type and size
+PAIR = (re.compile(r"^m\.xdut\.xs2\.xcmi\.xm[12]\."), "section2 nfet_01v8 W=1 L=0.5 gate ")
+TAIL = (re.compile(r"^m\.xdut\.xs2\.xig1_\d+\.xm3\."), "section2 nfet_01v8 W=10 L=4 gate vbn")
 RAMP = 1e-6
 STOP = 10e-6
 
@@ -56,9 +57,18 @@ def devices(cells, cell, path):
             yield from devices(cells, child, f"{path}.{instance}")
 
 
+def probes(mosfets, probe, count):
+    """The first count devices that a probe's pattern names, or whose extracted group begins with its text."""
+    pattern, group_start = probe
+    found = [name for _, name, group in mosfets if pattern.match(name) or group.startswith(group_start)]
+    if len(found) < count:
+        raise BenchError(f"{len(found)} devices match {pattern.pattern} or {group_start!r}, expected {count}")
+    return found[:count]
+
+
 def main():
     point = condition()
-    cells = subcircuits([point["netlist"], *SECTIONS, TOP])
+    cells = subcircuits([point["netlist"], TOP])
     mosfets = list(devices(cells, "bakshift", "xdut"))
     if len(mosfets) < 1000:
         raise BenchError(f"only {len(mosfets)} MOS found in the netlist")
@@ -67,14 +77,16 @@ def main():
     code = int(float(point.get("code") or 0))
     dut.set_condition(point["temp"], point["vdd"])
     dut.power_up(RAMP, code, RAMP)
+    pair = probes(mosfets, PAIR, 2)
+    tail = probes(mosfets, TAIL, 1)[0]
     names = [f"@{name}[{quantity}]" for _, name, _ in mosfets for quantity in ("vds", "vdsat", "id")]
-    dut.transient(10e-9, STOP, 50e-9, names + [f"@{name}[vth]" for name in PAIR] + ["v(vcm)", "v(xdut.cm2i)"])
+    dut.transient(10e-9, STOP, 50e-9, names + [f"@{name}[vth]" for name in pair] + ["v(vcm)", "v(xdut.cm2i)"])
 
-    # what sets the room of the CMFB input pair, at node 2 of the I path
+    # what sets the room of the CMFB input pair, at node 2
     vcm, vcmfb = (np.real(dut.sim.vector(f"v({net})"))[-1] for net in ("vcm", "xdut.cm2i"))
-    tail = np.real(dut.sim.vector(f"@{TAIL}[id]"))[-1]
-    thresholds = [np.real(dut.sim.vector(f"@{name}[vth]"))[-1] for name in PAIR]
-    print(f"vcm {vcm:.4f} V, vcmfb at node 2 {vcmfb:.4f} V, unit tail {tail * 1e6:.3f} uA, "
+    tail_current = np.real(dut.sim.vector(f"@{tail}[id]"))[-1]
+    thresholds = [np.real(dut.sim.vector(f"@{name}[vth]"))[-1] for name in pair]
+    print(f"vcm {vcm:.4f} V, vcmfb at node 2 {vcmfb:.4f} V, unit tail {tail_current * 1e6:.3f} uA, "
           f"CMFB pair thresholds {thresholds[0]:.4f} and {thresholds[1]:.4f} V")
 
     # the units and cascode of a bit that is off carry only leakage, with no drain voltage to speak of

@@ -335,7 +335,7 @@ proc cmfb_cell {name} {
 # whose met4 track runs in the gap above the row to a met5 collector. The plates list names each row's
 # top and bottom plate from the bottom up, with {} for the dummy rows of the ring; spares are {row column}
 # squares inside the ring that are shorted, and the count of each kind that is left must be the count the
-# section's table asks for.
+# section's table asks for, with the odd floating square in p-n.
 set cap_pitch 12.0
 set cap_buses {vss 0.4 p 1.2 n 2.0}
 set cap_collectors {p -1.4 n -4.8}
@@ -385,9 +385,11 @@ proc cap_array {name columns plates spares floating grounded} {
             }
         }
     }
-    set drawn [list [expr {[dict get $count p-n] + [dict get $count n-p]}] [dict get $count p-vss] [dict get $count n-vss]]
-    if {$drawn ne [list $floating $grounded $grounded]} {
-        error "$name draws $drawn floating, p-vss and n-vss squares against the table's $floating, $grounded and $grounded"
+    # The schematic alternates the floating halves from p-n, so p-n takes the odd square.
+    set drawn [dict values $count]
+    set table [list [expr {($floating + 1) / 2}] [expr {$floating / 2}] $grounded $grounded]
+    if {$drawn ne $table} {
+        error "$name draws $drawn p-n, n-p, p-vss and n-vss squares against the table's $table"
     }
 
     # BOTTOM PLATE BUSES AND TOP PLATE COLLECTORS

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "cells"))
 from error_budget import imbalance  # noqa: E402
-from make_sections import SECTIONS  # noqa: E402
+from make_sections import TABLE, read_table  # noqa: E402
 from model import model_deck  # noqa: E402
 from ngspice import Ngspice  # noqa: E402
 
@@ -26,6 +26,8 @@ F_IF = 4.092e6
 GAIN_PCT = 0.5
 PHASE_DEG = 0.5
 OSDI = ROOT / "build" / "bakshift.osdi"
+# the drawn capacitor squares of each node, whose count sets its mismatch
+SECTIONS = read_table(TABLE.read_text())
 
 # units a transconductor, as the model's synthesis table
 TRANSCONDUCTORS = {"gin": 4, "g11": 4, "g12": 4, "gx1": 13, "g21": 4, "g23": 4, "gx2": 26, "g32": 4, "g33": 4, "gx3": 13}

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import filter as bench  # noqa: E402
 import headroom  # noqa: E402
-import section1_pole  # noqa: E402
+import section_pole  # noqa: E402
 
 F_IF = bench.F_IF
 
@@ -165,30 +165,56 @@ def test_top_lines_puts_the_ammeter_between_reference_and_trim():
     assert any(line.startswith("xtrim iref_base iref_code ") for line in lines)
 
 
-# SECTION1 BENCH
+# SECTION BENCH
 
-def test_section1_bench_adds_the_unit_only_to_a_flat_netlist(tmp_path):
+def test_section_bench_adds_the_unit_only_to_a_flat_netlist(tmp_path):
     flat, schematic = tmp_path / "flat.spice", tmp_path / "schematic.spice"
     flat.write_text(".subckt section1 a b\nX0 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
     schematic.write_text(".subckt section1 a b\nx1 a b gm_unit\n.ends\n.SUBCKT gm_unit inp inn\n.ends\n")
-    names = [path.name for path in section1_pole.bench_cells(flat)]
+    names = [path.name for path in section_pole.bench_cells(flat)]
     assert names == ["bias.spice", "trim.spice", "gm_unit.spice"]
-    assert [path.name for path in section1_pole.bench_cells(schematic)] == ["bias.spice", "trim.spice"]
+    assert [path.name for path in section_pole.bench_cells(schematic)] == ["bias.spice", "trim.spice"]
 
 
-def test_section1_bench_refuses_a_missing_netlist(tmp_path):
+def test_section_bench_refuses_a_missing_netlist(tmp_path):
     with pytest.raises(OSError):
-        section1_pole.bench_cells(tmp_path / "none.spice")
+        section_pole.bench_cells(tmp_path / "none.spice")
 
 
 def test_section1_fixture_loads_node1_with_the_next_stage_of_each_path():
-    lines = section1_pole.fixture()
+    lines = section_pole.fixture(1)
     loads = [line for line in lines if line.startswith("xnext_")]
     assert len(loads) == 8
     assert sum(line.split()[1:3] == ["n1i_p", "n1i_n"] for line in loads) == 4
     assert sum(line.split()[1:3] == ["n1q_p", "n1q_n"] for line in loads) == 4
     assert all(line.split()[-1] == "gm_unit" for line in loads)
     assert {"rhold_n2i_p n2i_p vcm 1000", "rhold_n2q_n n2q_n vcm 1000"} <= set(lines)
+    assert not any(line.startswith("cload_") for line in lines)
+
+
+def test_section2_fixture_drives_node1_holds_node3_and_loads_node2_with_both_neighbours():
+    lines = section_pole.fixture(2)
+    assert lines[lines.index("* SECTION") + 1].split()[1:5] == ["iin_p", "iin_n", "qin_p", "qin_n"]
+    assert {f"rhold_{net} {net} vcm 1000" for net in ("iout_p", "iout_n", "qout_p", "qout_n")} <= set(lines)
+    loads = [line.split()[1:3] for line in lines if line.startswith("xnext_")]
+    assert loads.count(["n2i_p", "n2i_n"]) == 8 and loads.count(["n2q_p", "n2q_n"]) == 8
+    assert not any(line.startswith("cload_") for line in lines)
+
+
+def test_section3_fixture_loads_the_outputs_and_holds_nothing():
+    lines = section_pole.fixture(3, "1.5p")
+    assert not any(line.startswith("rhold_") for line in lines)
+    assert "cload_qout_n qout_n 0 1.5p" in lines
+    loads = [line.split()[1:3] for line in lines if line.startswith("xnext_")]
+    assert loads.count(["iout_p", "iout_n"]) == 4 and loads.count(["qout_p", "qout_n"]) == 4
+    assert lines[lines.index("* SECTION") + 1].endswith("iout_p iout_n qout_p qout_n")
+
+
+def test_section_number_takes_one_of_the_three():
+    assert section_pole.section_number(["2"]) == 2
+    for arguments in ([], ["4"], ["1", "2"], ["two"]):
+        with pytest.raises(bench.BenchError):
+            section_pole.section_number(arguments)
 
 
 # NGSPICE COMMAND BUFFER
@@ -215,3 +241,24 @@ def test_command_lines_refuse_a_word_that_cannot_fit():
 
 def test_command_lines_of_nothing_is_nothing():
     assert bench.command_lines("save", []) == []
+
+
+# HEADROOM PROBES
+
+def test_probes_find_the_pair_by_name_or_by_extracted_group():
+    schematic = [("n", "m.xdut.xs2.xig1_0.xm3.msky130_fd_pr__nfet_01v8", "gm_unit.xm3"),
+                 ("n", "m.xdut.xs2.xcmi.xm1.msky130_fd_pr__nfet_01v8", "cmfb.xm1"),
+                 ("n", "m.xdut.xs2.xcmi.xm2.msky130_fd_pr__nfet_01v8", "cmfb.xm2")]
+    assert headroom.probes(schematic, headroom.PAIR, 2) == [name for _, name, _ in schematic[1:]]
+    extracted = [("n", "m.xdut.xs2.x7.msky130_fd_pr__nfet_01v8", "section2 nfet_01v8 W=10 L=4 gate vbn"),
+                 ("n", "m.xdut.xs2.x9.msky130_fd_pr__nfet_01v8", "section2 nfet_01v8 W=1 L=0.5 gate vcm"),
+                 ("n", "m.xdut.xs1.x9.msky130_fd_pr__nfet_01v8", "section1 nfet_01v8 W=1 L=0.5 gate vcm"),
+                 ("n", "m.xdut.xs2.x3.msky130_fd_pr__nfet_01v8", "section2 nfet_01v8 W=1 L=0.5 gate sense")]
+    assert headroom.probes(extracted, headroom.PAIR, 2) == ["m.xdut.xs2.x9.msky130_fd_pr__nfet_01v8",
+                                                            "m.xdut.xs2.x3.msky130_fd_pr__nfet_01v8"]
+    assert headroom.probes(extracted, headroom.TAIL, 1) == ["m.xdut.xs2.x7.msky130_fd_pr__nfet_01v8"]
+
+
+def test_probes_refuse_too_few_devices():
+    with pytest.raises(bench.BenchError):
+        headroom.probes([("n", "m.xdut.xs2.x9.m", "section2 nfet_01v8 W=1 L=0.5 gate vcm")], headroom.PAIR, 2)
