@@ -30,9 +30,19 @@ sections:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The sections' configurations run beside the filter's, whose faults each take a third of its cores,
+# so the filter's run takes 10 for 8 cores.
+FILTER_JOBS := 10
+SECTION_JOBS := 3
 check: sections layout model test
-	@mkdir -p build; status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-		$(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '^$(CONFIG)$$'); do \
+		$(SIGNOFF) run -j $(SECTION_JOBS) $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run -j $(FILTER_JOBS) $(CONFIG) | tee build/signoff-$$(basename $(CONFIG) .toml).log || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '^$(CONFIG)$$'); do \
+		cat build/signoff-$$(basename $$config .toml).log; \
 	done; exit $$status
 
 # REVIEW RUNS, RECORDED IN doc/review_runs.rst
@@ -147,7 +157,7 @@ build/layout/section%.gds: layout/section%.tcl layout/helpers.tcl cells/ladder.t
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null
 	test -s $@
 
-layout-png: doc/section1_layout.png
+layout-png: $(foreach n,1 2 3,doc/section$(n)_layout.png)
 
-doc/section1_layout.png: build/layout/section1.gds layout/render.py
-	$(PYTHON_EXE) layout/render.py build/layout/section1.gds $@
+doc/section%_layout.png: build/layout/section%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@

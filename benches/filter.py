@@ -1,5 +1,6 @@
 """The whole filter in one ngspice run: deck, trim code, trim search and AC figures."""
 
+import math
 import os
 import re
 import sys
@@ -18,6 +19,7 @@ TOP = CELLS / "bakshift.spice"
 
 F_IF = 4.092e6
 NOMINAL_CODE = 13
+NOMINAL_STEP = 0.018              # f0 step a code near the nominal code, the search's first guess
 BITS = 5
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
@@ -274,6 +276,7 @@ class Filter:
         """Bisection for the code nearest F_IF at 27 C and 1.8 V; returns (code, untrimmed f0)."""
         self.set_condition(TRIM_TEMP, TRIM_VDD)
         untrimmed = self.f0_at(NOMINAL_CODE)
+        self.last_width = None
 
         # f0 rises with the code. low and high bracket the crossing, and an end code is
         # simulated only when the search reaches it.
@@ -282,7 +285,7 @@ class Filter:
         else:
             low, high = -1, NOMINAL_CODE
         while high - low > 1:
-            middle = (low + high) // 2
+            middle = self.next_code(low, high)
             if self.f0_at(middle) >= F_IF:
                 high = middle
             else:
@@ -292,6 +295,25 @@ class Filter:
         code = min(candidates, key=lambda candidate: (abs(self.f0_at(candidate) - F_IF), candidate))
         self.set_code(code)
         return code, untrimmed
+
+    def next_code(self, low, high):
+        """A code strictly inside the bracket, where f0 is expected to reach F_IF: on the secant of log f0
+        through the simulated codes nearest the crossing, or at the nominal step from the one simulated code.
+        A bracket that has not shrunk to two thirds since the last guess takes bisection instead, so the
+        search ends with the same bracket as bisection in at most twice its steps."""
+        width, last_width = high - low, self.last_width
+        self.last_width = width
+        if last_width is not None and width > (2 * last_width) // 3:
+            return (low + high) // 2
+        simulated = sorted(self.f0_by_code, key=lambda code: (abs(code - low) + abs(code - high), code))
+        points = [(code, math.log(self.f0_by_code[code])) for code in simulated[:2]]
+        if len(points) == 2 and points[0][1] != points[1][1]:
+            (code_a, log_a), (code_b, log_b) = points
+            guess = code_a + round((math.log(F_IF) - log_a) * (code_b - code_a) / (log_b - log_a))
+        else:
+            code, log_f0 = points[0]
+            guess = code + round((math.log(F_IF) - log_f0) / math.log(1 + NOMINAL_STEP))
+        return min(max(guess, low + 1), high - 1)
 
     def spot(self, sign):
         """Differential I and Q output phasors at F_IF for Q lagging (sign +1) or leading (sign -1); the wanted

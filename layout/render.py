@@ -23,4 +23,6 @@ while not layer.at_end():
     node.visible = (node.source_layer, node.source_datatype) in shown
     layer.next()
 
-view.save_image(png, 1500, 890)
+# 1500 pixels wide, with the height following the cell's outline and a small margin
+box = view.active_cellview().cell.dbbox()
+view.save_image(png, 1500, round(1500 * box.height() / box.width()) + 40)

@@ -262,3 +262,26 @@ def test_probes_find_the_pair_by_name_or_by_extracted_group():
 def test_probes_refuse_too_few_devices():
     with pytest.raises(bench.BenchError):
         headroom.probes([("n", "m.xdut.xs2.x9.m", "section2 nfet_01v8 W=1 L=0.5 gate vcm")], headroom.PAIR, 2)
+
+
+def test_trim_search_needs_fewer_sweeps_than_bisection():
+    simulated, bisected = 0, 0
+    for scale in (0.8, 0.9, 0.95, 1.02, 1.1, 1.2):
+        law = power_law(scale)
+        fake = FakeFilter(law)
+        fake.trim()
+        simulated += len(fake.simulated)
+        low, high, codes = (13, 32, {13}) if law(13) < F_IF else (-1, 13, {13})
+        while high - low > 1:
+            middle = (low + high) // 2
+            codes.add(middle)
+            low, high = (low, middle) if law(middle) >= F_IF else (middle, high)
+        bisected += len(codes)
+    assert simulated < 0.8 * bisected
+
+
+def test_trim_search_survives_a_flat_stretch():
+    law = lambda code: 4.00e6 if code <= 20 else 4.20e6
+    fake = FakeFilter(law)
+    assert fake.trim()[0] == 20
+    assert len(fake.simulated) <= 10
