@@ -132,3 +132,13 @@ Output conductance of the lvt pair
 ----------------------------------
 
 With the input pair as one nfet_01v8_lvt W=1 L=1.5 device a side, every row of the filter was met, but section1's own row pole_ratio fell to 2.931 at ss (extracted, 2.939 on the schematic) against at least 2.947, from 2.990. The model bench read 227 nS of output conductance a unit at ss against 179 nS before, and a deck of single devices at 3.1 uA and ss -20 C gave 400 nS for the lvt device against 250 nS for the standard one. A W=1.33 L=2 pair restored the ratio (3.003) but nearly doubled the excess phase at 5 MHz. Each side is now two W=0.5 L=1.5 lvt fingers, which have 312 nS at about the same gm and gate area, and the ratio is 2.960 at ss extracted. The W=1 pair had also raised u about 3 % at a given current, and a base of 25 units taken for it was dropped again with the narrow fingers.
+
+Floating halves exchanged in section2
+-------------------------------------
+
+The first drawing of section2 failed LVS on its floating capacitors. With 53 floating squares the schematic gives 27 to the p-n half and 26 to the n-p half, and LVS compares the two halves apart, while the array drew the odd square in n-p. The rows were reordered so that p-n keeps one spare fewer, and ``cap_array`` now checks each half against the count table, with the odd square in p-n, before anything is written.
+
+Node 2 heavier than its estimate
+--------------------------------
+
+With all three sections drawn, the model bench read C2 6.0 % above twice C1 and C3 1.4 % under C1 at tt. The estimate of section2's wiring had allowed for 1 fF of drain wiring a unit, but the node buses of its 54-slot cross row are 700 um long and carry about 0.8 pF more than the estimate. section2 now has 49 floating squares a path instead of 53, and section3 one grounded square more a side, which puts both ratios within 0.32 % at tt.

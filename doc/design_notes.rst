@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes describe the first transistor-level Bakshift filter and where it departs from the plan's budgets. Figures come from the schematic with estimated wire loads, in the command benches named beside them. The review runs that back the review table are in ``doc/review_runs.rst``.
+These notes describe the first transistor-level Bakshift filter and where it departs from the plan's budgets. Figures come from the command benches named beside them. Those from before the layout come from the schematic with estimated wire loads, and the later ones from the drawn sections, extracted, as each says. The review runs that back the review table are in ``doc/review_runs.rst``.
 
 Transconductor unit
 -------------------
@@ -40,19 +40,112 @@ A second review of the first circuit worked the trim through mismatch and combin
 - The drift table at a held code reaches -2.45 % at ss -20 C 1.62 V (code 30), against +-1.5 % of the trimmed f0. Before the lvt input pair it reached -1.99 % at ss 85 C 1.62 V and -1.71 % at tt 85 C 1.62 V. With the lvt pair the hot end at low supply stays within -0.38 %, and the cold end of ss grew from -1.61 % to -2.45 %. The curvature and the units' supply sensitivity are described with the attempts.
 - At the mixed corner with slow NMOS and fast PMOS at 85 C the lvt PMOS cascodes of the reference keep only 16 to 30 mV (see the review runs).
 
-Drawn section1
+Drawn sections
 --------------
 
-Section1 is drawn by ``layout/section1.tcl`` from the kit's Magic device generators and built by ``make layout`` into ``build/layout/section1.gds``. It measures 403 by 272 um.
+The three ladder sections are drawn by ``layout/section1.tcl``, ``section2.tcl`` and ``section3.tcl`` from the kit's Magic device generators, and ``make layout`` builds them into ``build/layout/``. Every cell and every drawing step they share (the unit and its dummy, the CMFB amplifier, the capacitor array, the rows, buses, trunks and labels) is in ``layout/helpers.tcl``, and each section's script holds only its placement and its wiring.
 
-- The unit rows run across the top. The cross-coupling units of both paths alternate in one row of 26 with dummy units at the ends. The input units alternate in the middle of the second row, with the g1 and g2 units split evenly to both sides and dummies at the ends. An even alternation makes the mirror image of every I unit its Q twin.
-- The I parts lie on the left and the Q parts are mirrored on the right. Each path's C1 array is 6 by 8 squares in a ring of shorted dummies, rows ordered p-vss, p-n, n-p, n-vss, n-vss, n-p, p-n, p-vss, and the Q array is the mirror of the I array. The floating capacitor is two anti-parallel halves.
-- The two CMFB amplifiers are one cell placed mirrored. Each 560 um sense resistor is 16 segments of 35 um in series.
-- Node 1 buses run the full row length between vss shields, so I and Q see the same neighbours. The extracted node 1 nets carry 962 to 965 fF each, within 3 fF of each other. The W=20 unit loads add about 170 fF a net over the W=6 loads, mostly to vdd, vbp and the partner net.
+The unit and capacitor counts of every section live in ``cells/ladder.txt``. ``cells/make_sections.py`` writes the section schematics (the LVS references) from it, and the drawing scripts fill their unit rows and check their capacitor arrays against it, so a changed count moves the schematic and the drawing together. The behavioural model keeps the synthesis counts of its own and never reads the table.
 
-The drawn wiring adds about 0.6 pF to node 1, so section1 has 22 floating and 10 grounded squares a path, six fewer than before the layout (see the design failures). The second grounded spare a side takes back the 0.1 pF of differential capacitance that the wide loads add. The vcmfb devices of the unit and their CMFB diodes are L=0.75, so they are 0.25 um longer than the first cut and the unit cell keeps its height. Their drains are unchanged, and the node 1 nets moved by 2 fF (0.2 %), so the C1 spares stay as they are. The extracted pole_ratio is 3.008 at tt, 2.990 at ss and 3.015 at ff, against 2.924 at ss with L=0.5. ``signoff run signoff/section1.toml`` checks DRC, LVS and extraction, and the rows pole and pole_ratio on section1 alone. The filter's rows take the extracted section1, and ``doc/layout_results.rst`` compares them with the schematic.
+.. list-table::
+   :header-rows: 1
 
-For the room of the common-mode loop the unit cell is 2 um taller, for the W=10 tail, and each side of its input pair is one two-finger lvt device with the drain in the middle and the sources outside, joined to the same tracks. The node 1 nets now carry 989 to 992 fF, 27 fF (0.4 % of node 1) more than before, mostly the longer output tracks of the input pair, and the C1 spares stay as they are.
+   * - Section
+     - Size (um)
+     - Units a path
+     - Rows (slots)
+     - Array inside the ring
+     - Squares a path, floating and grounded a side
+   * - section1
+     - 403 by 272
+     - 25
+     - 28 cross, 28 ladder
+     - 6 by 8
+     - 22 and 10
+   * - section2
+     - 718 by 272
+     - 34
+     - 54 cross, 18 ladder
+     - 15 by 8
+     - 49 and 15
+   * - section3
+     - 427 by 267
+     - 21
+     - 28 cross, 18 ladder
+     - 7 by 8
+     - 22 and 6
+
+The matching is the same in all three:
+
+- The cross-coupling units of both paths alternate in one row with a dummy unit at each end. The ladder units alternate in a second row, the group fed from outside the node in the middle and the other split evenly to both sides, with dummies at the ends. An even alternation makes the mirror image of every I unit its Q twin.
+- The I parts lie on the left and the Q parts are mirrored on the right. Each path's array is common-centroid in a ring of shorted dummies, and the Q array is the mirror of the I array. The floating capacitor is two anti-parallel halves in rows of equal number, and the schematic gives the odd floating square to the p-n half.
+- The node buses run the whole row between vss shields, so I and Q see the same neighbours.
+
+In section2 the long cross row leaves room for both arrays and both CMFB amplifiers under it. Its grounded squares take the middle rows, because 15 squares cannot be shared evenly between two rows, and every other grounded square is a spare. In section3 the output load of 0.5 to 1.5 pF a side is part of C3, so its grounded share is set for the 1 pF a side that the trim uses (6 squares against section1's 10), and the outputs are labelled as the filter's output pins.
+
+The spares of each node were set from the node capacitances that the model bench reads by AC admittance on the extracted netlists, with every other node held (``signoff sim signoff/bakshift.toml model --samples 0``). The drawn node 2 carried about 0.8 pF more than its estimated wiring, mostly the 700 um node buses of the long row, so section2 lost 4 floating squares (53 to 49). Node 3 gained one grounded square a side (5 to 6). The model bench's node capacitances before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C1 (pF)
+     - C2 (pF)
+     - C3 (pF, with 1 pF a side)
+     - C2 / 2 C1
+     - C3 / C1
+   * - tt, drawn first cut
+     - 6.5845
+     - 13.9588
+     - 6.4928
+     - +6.00 %
+     - -1.39 %
+   * - tt
+     - 6.5844
+     - 13.1265
+     - 6.5968
+     - -0.32 %
+     - +0.19 %
+   * - ss
+     - 7.3619
+     - 14.7352
+     - 7.3163
+     - +0.08 %
+     - -0.62 %
+   * - ff
+     - 5.8608
+     - 11.6289
+     - 5.9270
+     - -0.79 %
+     - +1.13 %
+
+The ratios hold within 1 % at tt and ss. At ff C3 sits 1.13 % high, because the 0.5 pF of differential output load does not follow the MIM corner that moves the squares by -13 %, and it moves C3 against C1 by about 1.7 % from ss to ff. A spare square moves C2 by 0.8 % and C3 by 1.6 % (one grounded pair), so the tt ratios are as close as whole squares allow. The I and Q node capacitances agree within 0.01 % at every node. The extracted parasitic load of each node net, from ``signoff extract`` (device capacitances not included):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node nets
+     - I path p, n (fF)
+     - Q path p, n (fF)
+     - vcmfb line I, Q (fF)
+   * - node 1
+     - 991.4, 989.3
+     - 992.1, 990.0
+     - 356.0, 356.0
+   * - node 2
+     - 1518.1, 1523.4
+     - 1518.7, 1523.9
+     - 535.4, 535.4
+   * - node 3
+     - 901.1, 903.0
+     - 901.7, 903.6
+     - 309.0, 308.9
+
+``signoff run`` on ``signoff/section1.toml``, ``section2.toml`` and ``section3.toml`` checks each section's DRC, LVS and extraction and judges it alone on row pole: the centre of its node's complex pole after a trim at 27 C and 1.8 V, held at the corner's supply and temperature. The bench ``benches/section_pole.py`` drives the node's inputs from the neighbouring node's side and holds the other neighbour at vcm, and it loads the node with the gates of the units that the other sections drive from it (and section3 with 1 pF a side). Node 2 has no termination, so its peak is about 150 kHz wide at -3 dB and its centre is read again from a 5 kHz sweep around the coarse peak. section1 keeps its own row pole_ratio.
+
+Section1's layout before and after the move into the helpers is the same, layer for layer (a GDS XOR of every layer), and so are its labels. The earlier history of section1:
+
+Section1 measures 403 by 272 um. The drawn wiring added about 0.6 pF to node 1, so section1 has 22 floating and 10 grounded squares a path, six fewer than before its layout (see the design failures). The second grounded spare a side takes back the 0.1 pF of differential capacitance that the wide loads add. The vcmfb devices of the unit and their CMFB diodes are L=0.75, so they are 0.25 um longer than the first cut and the unit cell keeps its height. For the room of the common-mode loop the unit cell is 2 um taller, for the W=10 tail, and each side of its input pair is one two-finger lvt device with the drain in the middle and the sources outside, joined to the same tracks. The node 1 nets carry 989 to 992 fF, 27 fF (0.4 % of node 1) more than before, mostly the longer output tracks of the input pair.
 
 With the extracted section1 and the earlier reference chain the row f0 itself missed, by 0.02 % at ff -20 C 1.62 V (3.8866 MHz). Attempts 4 to 6 below redesigned that chain.
 

@@ -73,3 +73,32 @@ def test_the_netlist_label_reaches_the_transistor_rows_only(tmp_path):
                          netlist="schematic")
     assert row(output.read_text(), "irr").endswith('"schematic"')
     assert row(output.read_text(), "model_f0").endswith('"model against the transistors"')
+
+
+# COMPARISON OF RUNS
+
+def characteristics_file(path, lines):
+    body = [f'   {line}' for line in lines]
+    path.write_text(".. csv-table::\n   :header: Row, Limit, Worst, Where, Typical, Unit, Status, Source\n\n" + "\n".join(body) + "\n")
+    return path
+
+
+def test_comparison_puts_each_run_beside_the_other(tmp_path):
+    first = characteristics_file(tmp_path / "a.rst", ['f0, 3.8874 to 4.2966, 4.2013, "ff temp=85", 4.07, MHz, met, "x"',
+                                                      'irr, at least 30, 43.6, "ss sample 5", 46.5, dB, met, "x"'])
+    second = characteristics_file(tmp_path / "b.rst", ['irr, at least 30, 44.1, "tt sample 2", 46.0, dB, met, "y"'])
+    output = tmp_path / "compare.rst"
+    data.comparison([("first", str(first)), ("second", str(second))], output)
+    text = output.read_text()
+    assert '   irr, at least 30, dB, "43.6 (ss sample 5)", "44.1 (tt sample 2)"' in text
+    assert '   f0, 3.8874 to 4.2966, MHz, "4.2013 (ff temp=85)", not run' in text
+    data.comparison([("second", str(second)), ("first", str(first))], output)
+    assert '   irr, at least 30, dB, "44.1 (tt sample 2)", "43.6 (ss sample 5)"' in output.read_text()
+
+
+def test_comparison_refuses_a_garbled_or_missing_table(tmp_path):
+    garbled = characteristics_file(tmp_path / "a.rst", ["f0, 3.8874 to 4.2966, 4.2013"])
+    with pytest.raises(data.DataError):
+        data.comparison([("a", str(garbled))], tmp_path / "out.rst")
+    with pytest.raises(data.DataError):
+        data.comparison([("a", str(tmp_path / "none.rst"))], tmp_path / "out.rst")
