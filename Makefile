@@ -30,9 +30,8 @@ sections:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The sections' configurations run beside the filter's, whose faults each take a third of its cores,
-# so the filter's run takes 10 for 8 cores.
-FILTER_JOBS := 10
+# The sections' configurations run beside the filter's.
+FILTER_JOBS := 8
 SECTION_JOBS := 3
 check: sections layout model test
 	@mkdir -p build; status=0; pids=""; \

@@ -22,7 +22,10 @@ def loop_gain(filter_run, loop):
     i_probe = sim.vector(f"i(vprobe{loop})")
     freq = np.real(sim.vector("frequency"))
     sim.command(f"alter iprobe{loop} acmag=0")
-    return freq, tian_loop_gain(v_load, i_probe)
+    # Each AC run keeps its plot, and 24 of the extracted filter took a run to 3.8 GB.
+    result = freq, tian_loop_gain(v_load, i_probe)
+    sim.command("destroy all")
+    return result
 
 
 def main():
