@@ -30,19 +30,17 @@ sections:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The sections' configurations run beside the filter's.
-FILTER_JOBS := 8
-SECTION_JOBS := 3
+# The sections' configurations run beside the filter's, on three cores each.
+SECTION_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 check: sections layout model test
 	@mkdir -p build; status=0; pids=""; \
-	for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '^$(CONFIG)$$'); do \
-		$(SIGNOFF) run -j $(SECTION_JOBS) $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	for config in $(SECTION_CONFIGS); do \
+		$(SIGNOFF) run -j 3 $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	$(SIGNOFF) run -j $(FILTER_JOBS) $(CONFIG) | tee build/signoff-$$(basename $(CONFIG) .toml).log || status=1; \
+	$(SIGNOFF) run $(CONFIG) | tee build/signoff-$$(basename $(CONFIG) .toml).log || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $$(ls signoff/*.toml | grep -v -e '\.limits\.toml$$' -e '^$(CONFIG)$$'); do \
-		cat build/signoff-$$(basename $$config .toml).log; \
-	done; exit $$status
+	for config in $(SECTION_CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # REVIEW RUNS, RECORDED IN doc/review_runs.rst
 review: review-codes review-unit review-drift review-chain review-headroom review-cpu review-redraw review-crossings review-mixed

@@ -273,10 +273,9 @@ class Filter:
         return self.f0_by_code[code]
 
     def trim(self):
-        """Bisection for the code nearest F_IF at 27 C and 1.8 V; returns (code, untrimmed f0)."""
+        """Search for the code nearest F_IF at 27 C and 1.8 V; returns (code, untrimmed f0)."""
         self.set_condition(TRIM_TEMP, TRIM_VDD)
         untrimmed = self.f0_at(NOMINAL_CODE)
-        self.last_width = None
 
         # f0 rises with the code. low and high bracket the crossing, and an end code is
         # simulated only when the search reaches it.
@@ -284,8 +283,10 @@ class Filter:
             low, high = NOMINAL_CODE, 2 ** BITS
         else:
             low, high = -1, NOMINAL_CODE
+        last_width = None
         while high - low > 1:
-            middle = self.next_code(low, high)
+            middle = self.next_code(low, high, last_width)
+            last_width = high - low
             if self.f0_at(middle) >= F_IF:
                 high = middle
             else:
@@ -296,14 +297,12 @@ class Filter:
         self.set_code(code)
         return code, untrimmed
 
-    def next_code(self, low, high):
+    def next_code(self, low, high, last_width):
         """A code strictly inside the bracket, where f0 is expected to reach F_IF: on the secant of log f0
         through the simulated codes nearest the crossing, or at the nominal step from the one simulated code.
-        A bracket that has not shrunk to two thirds since the last guess takes bisection instead, so the
-        search ends with the same bracket as bisection in at most twice its steps."""
-        width, last_width = high - low, self.last_width
-        self.last_width = width
-        if last_width is not None and width > (2 * last_width) // 3:
+        A bracket that has not shrunk to two thirds of last_width, its width at the last guess, takes
+        bisection instead, so the search ends with the same bracket as bisection in at most twice its steps."""
+        if last_width is not None and high - low > (2 * last_width) // 3:
             return (low + high) // 2
         simulated = sorted(self.f0_by_code, key=lambda code: (abs(code - low) + abs(code - high), code))
         points = [(code, math.log(self.f0_by_code[code])) for code in simulated[:2]]
