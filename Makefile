@@ -43,7 +43,7 @@ check: sections layout model test
 	exit $$status
 
 # REVIEW RUNS, RECORDED IN doc/review_runs.rst
-review: review-codes review-unit review-drift review-chain review-headroom review-cpu review-redraw review-crossings review-mixed
+review: review-codes review-unit review-drift review-chain review-headroom review-cpu review-redraw review-crossings review-mixed review-light-load
 
 review-codes:
 	$(SIGNOFF) sim $(CONFIG) codes
@@ -102,6 +102,15 @@ endef
 review-mixed:
 	$(call mixed,xfs_hot)
 	$(call mixed,xsf_hot)
+
+# The common-mode loops at the lightest permitted output load, where section3's small grounded capacitor
+# leaves the node 3 loop with the least capacitance, at the cmfb_pm row's temperatures and supplies
+.PHONY: review-light-load
+review-light-load:
+	for corner in tt ss ff; do \
+		$(SIGNOFF) sim $(CONFIG) cmfb_loop --corner $$corner --at cload=0.5p --at temp=-20,85 --at vdd=1.62,1.98 \
+			-j 4 --out build/review/light_load_$$corner || exit 1; \
+	done
 
 # MODEL RECORD AND DATASHEET, RECORDED IN doc/review_runs.rst AND doc/datasheet.rst
 # The spread runs take the code that the model run trimmed at each corner, and go on past a sample that

@@ -10,25 +10,34 @@ from pathlib import Path
 
 import numpy as np
 
-from filter import (CELLS, SOURCE_OHMS, TRIM_TEMP, TRIM_VDD, BenchError, Filter, condition, input_lines, report,
-                    run, supply_lines, trim_pin_lines)
-from measure import f0_bw, peak_frequency
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "cells"))
+from make_sections import TABLE, read_table  # noqa: E402
+from filter import (CELLS, SOURCE_OHMS, TRIM_TEMP, TRIM_VDD, BenchError, Filter, condition,  # noqa: E402
+                    input_lines, report, run, supply_lines, trim_pin_lines)
+from measure import f0_bw, peak_frequency  # noqa: E402
 
 # FIXTURES
 # The section's instance with the bench's nets: its driven inputs take the input pins' names, so that
 # input_lines drives them with the +f phasors from 1 kOhm at vcm, and its other inputs are held at vcm
-# through 1 kOhm. Each node is loaded by the gates of the units that the other sections drive from it:
-# node 1 by section2's g1, node 2 by section1's and section3's g2, node 3 by section2's g3.
+# through 1 kOhm. Each node is loaded by the gates of the units that the other sections drive from it
+# (node 1 by section2's g1, node 2 by section1's and section3's g2, node 3 by section2's g3), counted
+# from the ladder table.
 SECTIONS = {
     1: {"instance": "xs1 iin_p iin_n qin_p qin_n n2i_p n2i_n n2q_p n2q_n n1i_p n1i_n n1q_p n1q_n",
-        "held": ["n2i_p", "n2i_n", "n2q_p", "n2q_n"], "node": "n1", "next_units": 4},
+        "held": ["n2i_p", "n2i_n", "n2q_p", "n2q_n"], "node": "n1"},
     2: {"instance": "xs2 iin_p iin_n qin_p qin_n iout_p iout_n qout_p qout_n n2i_p n2i_n n2q_p n2q_n",
-        "held": ["iout_p", "iout_n", "qout_p", "qout_n"], "node": "n2", "next_units": 8},
+        "held": ["iout_p", "iout_n", "qout_p", "qout_n"], "node": "n2"},
     3: {"instance": "xs3 iin_p iin_n qin_p qin_n iout_p iout_n qout_p qout_n",
-        "held": [], "node": "out", "next_units": 4},
+        "held": [], "node": "out"},
 }
 FINE_SPAN = 0.3e6           # each side of the coarse peak
 FINE_POINTS = 121           # 5 kHz steps
+
+
+def next_units(table, index):
+    """Units a path that the other sections drive from node index, as the ladder table counts them."""
+    return sum(count for section, plan in table.items() if section != index
+               for count, source, _ in plan["ladder"] if source == str(index))
 
 
 def node_net(index, path, side):
@@ -45,8 +54,9 @@ def bench_cells(netlist):
     return cells
 
 
-def fixture(index, cload="1p"):
+def fixture(index, cload="1p", table=None):
     plan = SECTIONS[index]
+    table = read_table(TABLE.read_text()) if table is None else table
     lines = supply_lines() + [
         "",
         "* REFERENCE AND TRIM",
@@ -67,7 +77,7 @@ def fixture(index, cload="1p"):
     for path in "iq":
         lines.append(f"ecm_{path} next_cm{path} 0 cm{index}{path} 0 1")
         node_p, node_n = node_net(index, path, "p"), node_net(index, path, "n")
-        for copy in range(plan["next_units"]):
+        for copy in range(next_units(table, index)):
             lines.append(f"xnext_{path}{copy} {node_p} {node_n} next_out next_out vbn vbp next_cm{path} vdd 0 gm_unit")
     if plan["node"] == "out":
         lines += ["", "* OUTPUT LOAD"] + [f"cload_{net} {net} 0 {cload}" for net in ("iout_p", "iout_n", "qout_p", "qout_n")]

@@ -95,7 +95,8 @@ def section(index, plan):
 
 
 if __name__ == "__main__":
-    # A file is written only when it changes, so that make rebuilds no layout for an unchanged schematic.
+    # A file is rewritten only when its text changes, so an unchanged table leaves the committed schematics
+    # untouched, time stamps too.
     for index, plan in read_table(TABLE.read_text()).items():
         path = TABLE.with_name(f"section{index}.spice")
         text = section(index, plan)

@@ -443,14 +443,18 @@ proc interleaved {group count} {
 }
 
 # A row with the middle group whole in its centre and each outer group split evenly to both sides, listed
-# from the row's ends inwards, so the mirror image of every unit is its twin of the same group
+# from the row's ends inwards, so the mirror image of every unit is its twin of the same group. An outer
+# group of an odd count has no even split and is refused.
 proc centred {units outer middle} {
     set left {}
     set right {}
     foreach group $outer {
         set count [dict get $units $group]
+        if {$count % 2} {
+            error "group $group has $count units a path, which do not split evenly to both sides of the row"
+        }
         lappend left {*}[interleaved $group [expr {$count / 2}]]
-        set right [concat [interleaved $group [expr {$count - $count / 2}]] $right]
+        set right [concat [interleaved $group [expr {$count / 2}]] $right]
     }
     return [concat $left [interleaved $middle [dict get $units $middle]] $right]
 }
@@ -501,6 +505,11 @@ proc buses {channel base reach} {
 # input pair, output pair and vcmfb nets.
 proc unit_row {slots kinds y channel base reach} {
     global unit_pitch unit_height unit_risers unit_nets unit_tracks
+    # the same number of dummies at both ends, and at least one
+    set spare [expr {$slots - [llength $kinds]}]
+    if {$spare < 2 || $spare % 2} {
+        error "a row of $slots slots cannot hold [llength $kinds] units with an equal number of dummies at each end"
+    }
     set left [expr {-$unit_pitch * $slots / 2.0}]
     set top [expr {$base + 0.8 * ([llength $channel] - 1) + 0.2}]
     set first [expr {($slots - [llength $kinds]) / 2}]

@@ -30,10 +30,10 @@ set unit_nets {
 
 # C3 ARRAY
 # 7 columns by 8 rows inside the ring, rows by top and bottom plate: p-n, n-p, p-vss, n-vss, n-vss, p-vss,
-# n-p, p-n. The grounded rows sit in the middle, where the two rows of a kind are closest, because an uneven
-# split of 5 squares moves the centroid most. Every kind has an odd count over two rows, so its centroid sits
-# up to a third of a pitch off the centre vertically, the floating halves to opposite sides, while the six
-# grounded squares of each kind sit symmetrically. The grounded spares leave room for an external load below 1 pF.
+# n-p, p-n. Each grounded kind has 6 squares, 3 in each of its two middle rows, so its centroid sits on the
+# centre. Each floating half has 11 squares over two outer rows, 6 and 5, so its centroid sits a third of a
+# pitch off the centre vertically, p-n upwards and n-p downwards, and the two halves balance. The grounded share
+# is small because the external load of 1 pF is part of C3; its spares leave that load's room.
 # Spares by row and column: p-n, n-p, p-vss and n-vss.
 set cap_columns 9
 set cap_plates {{} {p n} {n p} {p vss} {n vss} {n vss} {p vss} {n p} {p n} {}}

@@ -104,12 +104,13 @@ def test_headroom_finds_every_mos(tmp_path):
                      "xbase12 a b 0 0 sky130_fd_pr__pfet_01v8 w=4 l=8\n"
                      "X17 a b 0 0 sky130_fd_pr__nfet_01v8_lvt ad=1 w=2 l=0.5\n.ends top\n")
     found = list(headroom.devices(headroom.subcircuits([cells]), "top", "xdut"))
-    assert found == [("n", "m.xdut.xl_1.xm1.msky130_fd_pr__nfet_01v8", "leaf.xm1"),
-                     ("p", "m.xdut.xl_1.xm2.msky130_fd_pr__pfet_01v8", "leaf.xm2"),
-                     ("n", "m.xdut.xl_2.xm1.msky130_fd_pr__nfet_01v8", "leaf.xm1"),
-                     ("p", "m.xdut.xl_2.xm2.msky130_fd_pr__pfet_01v8", "leaf.xm2"),
-                     ("p", "m.xdut.xbase12.msky130_fd_pr__pfet_01v8", "top.xbase"),
-                     ("n", "m.xdut.x17.msky130_fd_pr__nfet_01v8_lvt", "top nfet_01v8_lvt W=2 L=0.5 gate b")]
+    assert found == [("n", "m.xdut.xl_1.xm1.msky130_fd_pr__nfet_01v8", "leaf.xm1", ("a", "b", "0", "0")),
+                     ("p", "m.xdut.xl_1.xm2.msky130_fd_pr__pfet_01v8", "leaf.xm2", ("a", "b", "0", "0")),
+                     ("n", "m.xdut.xl_2.xm1.msky130_fd_pr__nfet_01v8", "leaf.xm1", ("a", "b", "0", "0")),
+                     ("p", "m.xdut.xl_2.xm2.msky130_fd_pr__pfet_01v8", "leaf.xm2", ("a", "b", "0", "0")),
+                     ("p", "m.xdut.xbase12.msky130_fd_pr__pfet_01v8", "top.xbase", ("a", "b", "0", "0")),
+                     ("n", "m.xdut.x17.msky130_fd_pr__nfet_01v8_lvt", "top nfet_01v8_lvt W=2 L=0.5 gate b",
+                      ("a", "b", "0", "0"))]
 
 
 def test_headroom_takes_the_last_definition(tmp_path):
@@ -118,7 +119,7 @@ def test_headroom_takes_the_last_definition(tmp_path):
                      ".subckt leaf a b\nxm2 a b 0 0 sky130_fd_pr__pfet_01v8 w=1 l=1\n.ends leaf\n"
                      ".subckt top a b\nxl a b leaf\n.ends top\n")
     found = list(headroom.devices(headroom.subcircuits([cells]), "top", "xdut"))
-    assert found == [("p", "m.xdut.xl.xm2.msky130_fd_pr__pfet_01v8", "leaf.xm2")]
+    assert found == [("p", "m.xdut.xl.xm2.msky130_fd_pr__pfet_01v8", "leaf.xm2", ("a", "b", "0", "0"))]
 
 
 def test_condition_refuses_a_garbled_load(monkeypatch, tmp_path):
@@ -210,6 +211,17 @@ def test_section3_fixture_loads_the_outputs_and_holds_nothing():
     assert lines[lines.index("* SECTION") + 1].endswith("iout_p iout_n qout_p qout_n")
 
 
+def test_next_units_follow_the_ladder_table():
+    table = section_pole.read_table("units 1 g1 1 - 4\nunits 1 g2 2 - 3\nunits 1 x 1 + 13\n"
+                                    "units 2 g1 1 + 5\nunits 2 g3 3 - 2\nunits 2 x 2 + 26\n"
+                                    "units 3 g2 2 + 6\nunits 3 x 3 + 13\n"
+                                    "squares 1 22 10\nsquares 2 49 15\nsquares 3 22 6\n")
+    # a section's own loss units (section1's g1 from node 1) are not the next stage's
+    assert [section_pole.next_units(table, index) for index in (1, 2, 3)] == [5, 9, 2]
+    loads = [line.split()[1:3] for line in section_pole.fixture(2, table=table) if line.startswith("xnext_")]
+    assert loads.count(["n2i_p", "n2i_n"]) == 9 and loads.count(["n2q_p", "n2q_n"]) == 9
+
+
 def test_section_number_takes_one_of_the_three():
     assert section_pole.section_number(["2"]) == 2
     for arguments in ([], ["4"], ["1", "2"], ["two"]):
@@ -246,14 +258,25 @@ def test_command_lines_of_nothing_is_nothing():
 # HEADROOM PROBES
 
 def test_probes_find_the_pair_by_name_or_by_extracted_group():
-    schematic = [("n", "m.xdut.xs2.xig1_0.xm3.msky130_fd_pr__nfet_01v8", "gm_unit.xm3"),
-                 ("n", "m.xdut.xs2.xcmi.xm1.msky130_fd_pr__nfet_01v8", "cmfb.xm1"),
-                 ("n", "m.xdut.xs2.xcmi.xm2.msky130_fd_pr__nfet_01v8", "cmfb.xm2")]
-    assert headroom.probes(schematic, headroom.PAIR, 2) == [name for _, name, _ in schematic[1:]]
-    extracted = [("n", "m.xdut.xs2.x7.msky130_fd_pr__nfet_01v8", "section2 nfet_01v8 W=10 L=4 gate vbn"),
-                 ("n", "m.xdut.xs2.x9.msky130_fd_pr__nfet_01v8", "section2 nfet_01v8 W=1 L=0.5 gate vcm"),
-                 ("n", "m.xdut.xs1.x9.msky130_fd_pr__nfet_01v8", "section1 nfet_01v8 W=1 L=0.5 gate vcm"),
-                 ("n", "m.xdut.xs2.x3.msky130_fd_pr__nfet_01v8", "section2 nfet_01v8 W=1 L=0.5 gate sense")]
+    schematic = [("n", "m.xdut.xs2.xig1_0.xm3.msky130_fd_pr__nfet_01v8", "gm_unit.xm3", ("tail", "vbn", "vss", "vss")),
+                 ("n", "m.xdut.xs2.xcmi.xm1.msky130_fd_pr__nfet_01v8", "cmfb.xm1", ("mirror", "sense", "tail", "vss")),
+                 ("n", "m.xdut.xs2.xcmi.xm2.msky130_fd_pr__nfet_01v8", "cmfb.xm2", ("vcmfb", "vcm", "tail", "vss"))]
+    assert headroom.probes(schematic, headroom.PAIR, 2) == [name for _, name, _, _ in schematic[1:]]
+    assert headroom.probes(schematic, headroom.TAIL, 1) == [schematic[0][1]]
+    # extracted: the Q pair, the CMFB bias device of the same size and gate as a unit tail, and a section1 pair
+    # come first and must be passed over
+    extracted = [("n", "m.xdut.xs2.x5.msky130_fd_pr__nfet_01v8", "section2 nfet_01v8 W=10 L=4 gate vbn",
+                  ("xcmi_biasp", "vbn", "vss", "vss")),
+                 ("n", "m.xdut.xs2.x7.msky130_fd_pr__nfet_01v8", "section2 nfet_01v8 W=10 L=4 gate vbn",
+                  ("net_54_025_134_46", "vbn", "vss", "vss")),
+                 ("n", "m.xdut.xs2.x8.msky130_fd_pr__nfet_01v8", "section2 nfet_01v8 W=1 L=0.5 gate vcm",
+                  ("xcmq_tail", "vcm", "cmfbq_amp", "vss")),
+                 ("n", "m.xdut.xs1.x9.msky130_fd_pr__nfet_01v8", "section1 nfet_01v8 W=1 L=0.5 gate vcm",
+                  ("cmfbi_amp", "vcm", "xcmi_tail", "vss")),
+                 ("n", "m.xdut.xs2.x9.msky130_fd_pr__nfet_01v8", "section2 nfet_01v8 W=1 L=0.5 gate vcm",
+                  ("cmfbi_amp", "vcm", "xcmi_tail", "vss")),
+                 ("n", "m.xdut.xs2.x3.msky130_fd_pr__nfet_01v8", "section2 nfet_01v8 W=1 L=0.5 gate xcmi_sense",
+                  ("xcmi_tail", "xcmi_sense", "xcmi_mirror", "vss"))]
     assert headroom.probes(extracted, headroom.PAIR, 2) == ["m.xdut.xs2.x9.msky130_fd_pr__nfet_01v8",
                                                             "m.xdut.xs2.x3.msky130_fd_pr__nfet_01v8"]
     assert headroom.probes(extracted, headroom.TAIL, 1) == ["m.xdut.xs2.x7.msky130_fd_pr__nfet_01v8"]
@@ -261,7 +284,8 @@ def test_probes_find_the_pair_by_name_or_by_extracted_group():
 
 def test_probes_refuse_too_few_devices():
     with pytest.raises(bench.BenchError):
-        headroom.probes([("n", "m.xdut.xs2.x9.m", "section2 nfet_01v8 W=1 L=0.5 gate vcm")], headroom.PAIR, 2)
+        headroom.probes([("n", "m.xdut.xs2.x9.m", "section2 nfet_01v8 W=1 L=0.5 gate vcm",
+                          ("cmfbi_amp", "vcm", "xcmi_tail", "vss"))], headroom.PAIR, 2)
 
 
 def test_trim_search_needs_fewer_sweeps_than_bisection():
