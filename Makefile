@@ -30,14 +30,17 @@ sections:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The sections' configurations run beside the filter's, on three cores each.
+# The sections' configurations run beside the filter's, on three cores each. signoff gives each of the
+# filter's three faults a third of its jobs, so nine jobs on eight cores keep every core busy while the
+# faults run (eight would leave two idle), at about 1.5 GB a job.
 SECTION_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+FILTER_JOBS := 9
 check: sections layout model test
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(SECTION_CONFIGS); do \
 		$(SIGNOFF) run -j 3 $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	$(SIGNOFF) run $(CONFIG) | tee build/signoff-$$(basename $(CONFIG) .toml).log || status=1; \
+	$(SIGNOFF) run -j $(FILTER_JOBS) $(CONFIG) | tee build/signoff-$$(basename $(CONFIG) .toml).log || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(SECTION_CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
 	exit $$status

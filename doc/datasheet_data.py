@@ -126,7 +126,7 @@ def limit_text(spec):
     return "reported"
 
 
-def characteristics(values_csv, run, output, netlist="extracted section1, rest schematic"):
+def characteristics(values_csv, run, output, netlist="extracted sections 1 to 3, rest schematic"):
     entries = {}
     with open(need(values_csv)) as handle:
         for row in csv.DictReader(handle):
@@ -197,7 +197,7 @@ def main(argv=None):
     table.add_argument("values")
     table.add_argument("run", help="the run that made the table, named in the output")
     table.add_argument("output")
-    table.add_argument("--netlist", default="extracted section1, rest schematic", help="what the transistor rows simulated")
+    table.add_argument("--netlist", default="extracted sections 1 to 3, rest schematic", help="what the transistor rows simulated")
     compare = commands.add_parser("compare", help="the worst figures of characteristics tables side by side")
     compare.add_argument("output")
     compare.add_argument("tables", nargs="+", metavar="HEADING=TABLE")

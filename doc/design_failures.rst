@@ -61,7 +61,7 @@ BSIM4 writes its parameter-check report into ngspice's working folder, which was
 Node 1 detuned by the drawn wiring
 ----------------------------------
 
-The first extraction of the drawn section1, with the schematic's 24 floating and 12 grounded squares a path, put the untrimmed pole of section1 at 3.792 MHz, against 4.069 MHz for the schematic with its old wire estimate of 68 fF a side and 4.091 MHz for the schematic with none (``section1_pole`` at tt, code 13). Each node 1 net carries about 805 fF of wiring in the layout: 342 fF to vss, mostly from the shields beside the node buses, 197 fF to its partner, 96 fF to vdd and 51 fF to the vcmfb line. That is about 0.5 pF of differential capacitance, where the estimate had 34 fF. The trim moves every unit alike, so it cannot pull node 1 back against nodes 2 and 3. We took one square of each kind out of both C1 arrays (22 floating and 11 grounded squares a path) and left them in place as shorted spares, so every square keeps its neighbours. A single spare moves its kind's centroid, by at most 0.4 of a pitch here. The extracted pole then sits at 4.102 MHz at code 13, 0.8 % above the schematic with the old estimate. The wiring does not follow the MIM corner, so the offset is +1.7 % with high and -0.2 % with low capacitors. The schematic of section1 alone has no wiring since LVS refuses ideal capacitors, so it now sits about 8 % high, and its figures are not those of the product.
+The first extraction of the drawn section1, with the schematic's 24 floating and 12 grounded squares a path, put the untrimmed pole of section1 at 3.792 MHz, against 4.069 MHz for the schematic with its old wire estimate of 68 fF a side and 4.091 MHz for the schematic with none (``section1_pole`` at tt, code 13). Each node 1 net carries about 805 fF of wiring in the layout: 342 fF to vss, mostly from the shields beside the node buses, 197 fF to its partner, 96 fF to vdd and 51 fF to the vcmfb line. That is about 0.5 pF of differential capacitance, where the estimate had 34 fF. The trim moves every unit alike, so it cannot pull node 1 back against nodes 2 and 3. One square of each kind came out of both C1 arrays (22 floating and 11 grounded squares a path) and stayed in place as a shorted spare, so every square keeps its neighbours. A single spare moves its kind's centroid, by at most 0.4 of a pitch here. The extracted pole then sits at 4.102 MHz at code 13, 0.8 % above the schematic with the old estimate. The wiring does not follow the MIM corner, so the offset is +1.7 % with high and -0.2 % with low capacitors. The schematic of section1 alone has no wiring since LVS refuses ideal capacitors, so it now sits about 8 % high, and its figures are not those of the product.
 
 Node holds and the transient operating point
 --------------------------------------------
@@ -142,3 +142,8 @@ Node 2 heavier than its estimate
 --------------------------------
 
 With all three sections drawn, the model bench read C2 6.0 % above twice C1 and C3 1.4 % under C1 at tt. The estimate of section2's wiring had allowed for 1 fF of drain wiring a unit, but the node buses of its 54-slot cross row are 700 um long and carry about 0.8 pF more than the estimate. section2 now has 49 floating squares a path instead of 53, and section3 one grounded square more a side, which puts both ratios within 0.32 % at tt.
+
+Common-mode loop bench out of memory
+------------------------------------
+
+The first clean-clone CI with all three sections extracted, with the filter's run at 10 jobs, ended in SIGNOFF FAIL after 27.8 minutes: one cmfb_loop point (ss 85 C 1.62 V) grew to 3.8 GB and was killed for memory, so cmfb_pm and cmfb_gain had no value there and the CMFB fault could not be judged. The bench makes 24 AC sweeps of the whole extracted filter at a point, and ngspice keeps every sweep's plot. It now frees each plot once its loop gain is read (1.45 GB, the same figures in a standalone run), and the filter's run went back to signoff's own core count.

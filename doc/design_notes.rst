@@ -8,7 +8,7 @@ Transconductor unit
 
 The unit is a source-degenerated lvt NMOS pair (W=1 L=1.5, 3.3 kOhm poly per side) on a W=10 L=4 tail, with split PMOS loads. Five eighths of the load current comes from W=20 L=4 devices on vbp, which the trim sets in proportion to the tail, and three eighths from W=3 L=0.75 devices on the node's vcmfb line. The tail and the loads are wide for their current so that both stay saturated at code 31 with vcm at its cold and hot values. The pair is lvt so that vcm sits lower, which gives the CMFB input pair its room (see the section on that room below). The loads are wide and the vcmfb share is large for the common-mode loop gain at ff 85 C 1.62 V and code 31. With W=6 loads and a quarter share, the loads sat about 50 mV from triode there, and their output conductance held the loop gain near 11 dB. The pair runs near gm/ID of 9, where the unit's excess phase at 5 MHz stays between -0.16 and -0.38 degrees and its two-tone IM3 at 25 mV per tone is -45 to -64 dBc over the codes and corners.
 
-We accepted a lower tracking slope than the plan's budget of S of at least 0.6. S is 0.43 to 0.66 over the codes and corners, so the trim needs a wider current range. The LSB is therefore 7.4 % of the code-0 current (2 of 27 DAC units) instead of 5 %, and the largest f0 step is 4.3 to 4.6 % at the three corners (4.1 to 4.9 % at the crossings), from code 0 to 1, against the plan's 3.2 %. The steps fall to 1 % at the top codes. The trim_reach row and the trim-code sweep check that every part still lands within 2.5 % of 4.092 MHz.
+The design takes a lower tracking slope than the plan's budget of S of at least 0.6. S is 0.43 to 0.66 over the codes and corners, so the trim needs a wider current range. The LSB is therefore 7.4 % of the code-0 current (2 of 27 DAC units) instead of 5 %, and the largest f0 step is 4.3 to 4.6 % at the three corners (4.1 to 4.9 % at the crossings), from code 0 to 1, against the plan's 3.2 %. The steps fall to 1 % at the top codes. The trim_reach row and the trim-code sweep check that every part still lands within 2.5 % of 4.092 MHz.
 
 Common-mode feedback
 --------------------
@@ -17,7 +17,7 @@ Each node and path has its own amplifier. Two 520 kOhm poly resistors, each bypa
 
 The input pair's drain on vcmfb is the tightest point of the amplifier at low supply, because vcm rises hot for the unit tails and vcmfb sits one PMOS VSG below vdd. The pair is short for its higher threshold, which lowers the tail node by about 45 mV against W=2 L=1 at the same W/L and gm. Its offset is about twice that of the larger pair, and only moves the output common mode.
 
-The amplifier's tail is copied from vbn through a second mirror, at 1.5 times the unit tail current. It tracks the trim code, so the balance holds at every code. The plan's port list gives the amplifier a separate bias input from the reference. We dropped it because a tail on a fixed current leaves the loop unbalanced at one end of the trim range, and a tail sitting directly on vbn needs about 220 mV at ss and code 31.
+The amplifier's tail is copied from vbn through a second mirror, at 1.5 times the unit tail current. It tracks the trim code, so the balance holds at every code. The plan's port list gives the amplifier a separate bias input from the reference. It was dropped because a tail on a fixed current leaves the loop unbalanced at one end of the trim range, and a tail sitting directly on vbn needs about 220 mV at ss and code 31.
 
 Bias and trim
 -------------
@@ -119,7 +119,7 @@ The spares of each node were set from the node capacitances that the model bench
      - -0.79 %
      - +1.13 %
 
-The ratios hold within 1 % at tt and ss. At ff C3 sits 1.13 % high, because the 0.5 pF of differential output load does not follow the MIM corner that moves the squares by -13 %, and it moves C3 against C1 by about 1.7 % from ss to ff. A spare square moves C2 by 0.8 % and C3 by 1.6 % (one grounded pair), so the tt ratios are as close as whole squares allow. The I and Q node capacitances agree within 0.01 % at every node. The extracted parasitic load of each node net, from ``signoff extract`` (device capacitances not included):
+The ratios hold within 1 % at tt and ss. At ff C3 sits 1.13 % high, because the 0.5 pF of differential output load does not follow the MIM corner that moves the squares by -13 %, and it moves C3 against C1 by about 1.7 % from ss to ff. A spare square moves C2 by 0.8 % and C3 by 1.6 % (one grounded pair), so the tt ratios are as close as whole squares allow. The I and Q node capacitances agree within 0.01 % at every node. The extracted wiring capacitance of each node net, summed over the coupling capacitors of the extracted netlists of the clean-clone run named in the README (device capacitances not included):
 
 .. list-table::
    :header-rows: 1
@@ -133,15 +133,17 @@ The ratios hold within 1 % at tt and ss. At ff C3 sits 1.13 % high, because the 
      - 992.1, 990.0
      - 356.0, 356.0
    * - node 2
-     - 1518.1, 1523.4
-     - 1518.7, 1523.9
+     - 1510.1, 1515.1
+     - 1510.7, 1515.7
      - 535.4, 535.4
    * - node 3
-     - 901.1, 903.0
-     - 901.7, 903.6
+     - 903.2, 905.1
+     - 903.8, 905.7
      - 309.0, 308.9
 
-``signoff run`` on ``signoff/section1.toml``, ``section2.toml`` and ``section3.toml`` checks each section's DRC, LVS and extraction and judges it alone on row pole: the centre of its node's complex pole after a trim at 27 C and 1.8 V, held at the corner's supply and temperature. The bench ``benches/section_pole.py`` drives the node's inputs from the neighbouring node's side and holds the other neighbour at vcm, and it loads the node with the gates of the units that the other sections drive from it (and section3 with 1 pF a side). Node 2 has no termination, so its peak is about 150 kHz wide at -3 dB and its centre is read again from a 5 kHz sweep around the coarse peak. section1 keeps its own row pole_ratio.
+``signoff run`` on ``signoff/section1.toml``, ``section2.toml`` and ``section3.toml`` checks each section's DRC, LVS and extraction and judges it alone on row pole: the centre of its node's complex pole after a trim at 27 C and 1.8 V, held at the corner's supply and temperature. The bench ``benches/section_pole.py`` drives the node's inputs from the neighbouring node's side and holds the other neighbour at vcm, and it loads the node with the gates of the units that the other sections drive from it (and section3 with 1 pF a side). Node 2 has no termination, so its peak is about 150 kHz wide at -3 dB and its centre is read again from a 5 kHz sweep around the coarse peak. section1 keeps its own row pole_ratio. In the clean-clone run named in the README the poles lie at 3.9835 to 4.1965 MHz for section1, 3.9874 to 4.1835 MHz for section2 and 4.0088 to 4.1483 MHz for section3, ss lowest and ff highest in each, all inside the window (extracted).
+
+With all three sections extracted f0 at a given code is about 1 % lower at tt than with section1 alone drawn (untrimmed 4.2818 against 4.3255 MHz, and tt trims to code 11 instead of 10). The top of the trim range is then short at ss: code 31 reaches 4.141 MHz there, 1.2 % above 4.092 MHz, and in the clean-clone run 7 of the 16 ss samples trim to code 31, 4 of them below 4.092 MHz (lowest 4.063 MHz, -0.72 %). Every row holds, but the trim's aim that every part has a code on either side of 4.092 MHz does not, and it is listed in the pending file for a revision of the trim.
 
 Section1's layout before and after the move into the helpers is the same, layer for layer (a GDS XOR of every layer), and so are its labels. The earlier history of section1:
 
@@ -156,11 +158,11 @@ Every bench is a Python command bench that drives one ngspice run through libngs
 
 Every bench but noise solves with KLU, and its operating points go straight to gmin stepping, because the direct iteration never converges on the cascoded reference. Noise keeps Sparse, because KLU gives wrong .noise results, and the start-up transient uses Gear integration (see the design failures).
 
-The trim search runs at 27 C and 1.8 V with 91-point sweeps from 2 to 6.5 MHz, and a 241-point sweep from 0.5 to 12.5 MHz is the fallback where the band leaves it. Bisection needs at most seven sweeps. The bench then sets the run's temperature with ``option temp`` and its supply with ``alter``.
+The trim search runs at 27 C and 1.8 V with 91-point sweeps from 2 to 6.5 MHz, and a 241-point sweep from 0.5 to 12.5 MHz is the fallback where the band leaves it. The search keeps a bracket of codes around 4.092 MHz. Each next code lies on the line through log f0 at the two simulated codes nearest the crossing (from the one simulated code at the nominal step of 1.8 % a code), and a bracket that has not shrunk to two thirds of its width at the last guess takes a bisection step instead, so the search ends with the same bracket as bisection. Where f0 follows a power of the code's current, with code 13 from 20 % below to 20 % above 4.092 MHz, it simulates fewer than 0.8 times the codes that bisection does (``tests/test_benches.py``), and in the trim bench's points of the clean-clone run named in the README it took 5.48 sweeps a trim on average over its 147 points, the untrimmed one included. The bench then sets the run's temperature with ``option temp`` and its supply with ``alter``.
 
 The permitted output load is 0.5 to 1.5 pF per side, with no resistive load. The trim bench takes the load from the run's cload parameter and trims with it, and the rows f0_load and bw_load run it at both ends of that range.
 
-Trimmed f0 of every mismatch sample must lie within 2.5 % of 4.092 MHz (row trim_reach). The tolerance is wider than half the plan's 3.2 % step, because our largest step, from code 0 to 1, is 4.3 to 4.9 %, and a fast part lands at code 0 or 1. A sample at the end of the trim range that falls short, typically by 5 % or more, fails this row whatever its image rejection.
+Trimmed f0 of every mismatch sample must lie within 2.5 % of 4.092 MHz (row trim_reach). The tolerance is wider than half the plan's 3.2 % step, because the design's largest step, from code 0 to 1, is 4.3 to 4.9 %, and a fast part lands at code 0 or 1. A sample at the end of the trim range that falls short, typically by 5 % or more, fails this row whatever its image rejection.
 
 Attempts on the f0 rows at the extremes
 ---------------------------------------
@@ -181,7 +183,7 @@ The redesign of the reference and trim chain, each judged first in a deck of the
 
 The remaining drift has two parts, each measured separately.
 
-- A curvature of about -1.25 % at both temperature ends at the ss codes and -0.4 to -0.9 % at tt. A development deck of one unit on an ideal tail current found the current that holds u flat at each temperature: its logarithm is close to linear in temperature at every level, with a slope of 0.32 %/C at 3 uA and 0.53 %/C at 12 uA and the same at every corner. Our base and code currents are linear in temperature, and the logarithm of a current that rises 0.5 %/C linearly falls about 2 % short of that at both ends, which the unit's S of 0.45 turns into about -1 % of f0. A further step needs an exponential term in the code reference.
+- A curvature of about -1.25 % at both temperature ends at the ss codes and -0.4 to -0.9 % at tt. A development deck of one unit on an ideal tail current found the current that holds u flat at each temperature: its logarithm is close to linear in temperature at every level, with a slope of 0.32 %/C at 3 uA and 0.53 %/C at 12 uA and the same at every corner. The base and code currents are linear in temperature, and the logarithm of a current that rises 0.5 %/C linearly falls about 2 % short of that at both ends, which the unit's S of 0.45 turns into about -1 % of f0. A further step needs an exponential term in the code reference.
 - 0.4 % more at 1.62 V at -20 and 27 C, and 0.7 % at 85 C, which the reference chain does not show (0.2 %). The wide unit loads sit closest to triode there, and their drain junctions and output conductance load the nodes more as vdd falls.
 
 Attempts on the common-mode loop gain and the section1 pole ratio
@@ -237,7 +239,7 @@ Room for the common-mode loop
 
 The CMFB input device on vcmfb (xm2) has vcm on its gate, its source one VGS below, and its drain on the vcmfb diodes one PMOS VSG below vdd. Its room is vcmfb - vcm + VGS - VDSat, so at a given vcmfb only a lower vcm or a higher threshold of the pair gives it more, and the sum of its room and that of its tail is set by vcmfb alone. Before this change it sat 74 mV into triode at ff 85 C 1.62 V code 31, and the unit tails kept 48 mV there.
 
-We took the lvt input pair rather than a matched drop on both CMFB inputs:
+The lvt input pair was taken rather than a matched drop on both CMFB inputs:
 
 - The unit's input pair and the vcm replica's input device are nfet_01v8_lvt. vcm falls by the difference in VGS, while the unit's source node, and with it the tail's VDS, stays where it was. The CMFB pair stays nfet_01v8, so its threshold does not follow vcm down, and the unit loads, the vcmfb devices and the replica's PMOS source gain the same difference.
 - A matched drop needs a current sink or a divider on each of the six sense nodes and a second reference line from the bias, and a mismatch of the two drops moves the output common mode. The lvt pair adds no device and no line.

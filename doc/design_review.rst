@@ -462,7 +462,7 @@ The drawn filter was read as a design review (G1 to G4), one fresh review worked
 Review of the plan beyond the specification
 -------------------------------------------
 
-A fresh review read the plan's part beyond the specification (the first release, the drawn ladder and the on-chip trim search) against the specification and the runs of the time, by arithmetic on their figures and the kit's model cards. Its findings H1 to H5 and the fix taken in the plan are below. H1 belongs to the first release and is built. H2 belongs to the drawn ladder, and H3 to H5 to the trim search, none of which is built yet. The rows K1 to K3 and K8 were found while H1 was built, and K4 to K7 by a fresh review of the built change (the lvt pair, the wider tails, the replica drop and the redrawn unit), which read the cells, the layout script and the headroom bench and made three single-corner runs of its own. That review also found K3, before the narrow fingers.
+A fresh review read the plan's part beyond the specification (the first release, the drawn ladder and the on-chip trim search) against the specification and the runs of the time, by arithmetic on their figures and the kit's model cards. Its findings H1 to H5 and the fix taken in the plan are below. H1 belongs to the first release and H2 to the drawn ladder, and both are built. H3 to H5 belong to the trim search, which is not built yet. The rows K1 to K3 and K8 were found while H1 was built, and K4 to K7 by a fresh review of the built change (the lvt pair, the wider tails, the replica drop and the redrawn unit), which read the cells, the layout script and the headroom bench and made three single-corner runs of its own. That review also found K3, before the narrow fingers.
 
 .. list-table::
    :header-rows: 1
@@ -484,8 +484,8 @@ A fresh review read the plan's part beyond the specification (the first release,
      - Once sections 2 and 3 are drawn, the faults that patch only ``cells/cmfb.spice`` and ``cells/section2.spice`` change the LVS reference and nothing simulated.
      - blocker
      - A fault in a drawn block patches its drawing and its schematic in one patch and rebuilds the layout. The unit counts live in one table read by the section generator and the drawing scripts.
-     - both faults caught with all three sections extracted
-     - Not built yet. Today only section1 is drawn, and both faults act on schematic blocks and are caught.
+     - faults cmfb_inputs_exchanged and section2_cross_units_dropped of ``signoff/bakshift.toml``, each with ``build = "make layout"``, in the clean-clone run named in the README
+     - Built: the CMFB input exchange patches ``layout/helpers.tcl`` and ``cells/cmfb.spice`` together, and the count slip patches ``cells/ladder.txt``. With all three sections extracted cmfb_inputs_exchanged was caught by cmfb_pm (0 degrees at all 12 points, the loops do not regulate) and section2_cross_units_dropped by model_f0 (5.48 to 5.79 %, against at most 1.5 %).
    * - H3
      - The searched code can flip to the other neighbour near a midpoint, so the sum of the target errors (k, count, load, compression) far exceeds the landing rule.
      - major
@@ -552,3 +552,79 @@ A fresh review read the plan's part beyond the specification (the first release,
      - Extracted devices are grouped by gate net as well, and a subcircuit defined again replaces the earlier definition.
      - ``tests/test_benches.py``
      - Both cases have a test that passes.
+
+Review of the drawn ladder
+--------------------------
+
+A fresh review read the drawn ladder (the drawing helpers, the section2 and section3 scripts, the ladder table, the section configurations and their bench, the moved faults and the records) against the plan's part "The whole ladder drawn", on commit 6f802d1, with its own reading of the extracted netlists. Its findings L1 to L9 and what was done with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 27 17 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - L1
+     - section3's grounded capacitor is half of section1's, so the node 3 common-mode loop is lightest at 0.5 pF a side, the low end of the permitted load, while cmfb_pm and cmfb_gain run only at 1 pF.
+     - major
+     - The loops were run at 0.5 pF at every point of the cmfb_pm row. No change was needed.
+     - ``make review-light-load``
+     - Node 3 loses 1.3 to 1.6 degrees and keeps at least 61.0 degrees. The worst loop stays node 2's, 56.2 degrees at ff 1.98 V, as at 1 pF, and the low-frequency gain at least 23.9 dB.
+   * - L2
+     - The headroom bench's printed probes took the first section2 devices of the CMFB pair's size and of the unit tail's size and gate, which in the extracted netlist were the Q path's CMFB pair and could be a CMFB bias device. The reported minimum was not affected.
+     - minor
+     - The probes match the extracted nets: the pair shares ``xcmi_tail``, and a unit tail's drain is not a CMFB net.
+     - ``tests/test_benches.py``, with the Q pair and the CMFB bias device listed first
+     - Both probes pick the intended devices in the test and in the extracted netlist of the sections.
+   * - L3
+     - At ff C3/C1 sits 1.13 % from the synthesis ratio, over the 1 % aim.
+     - minor
+     - None. The 0.5 pF of differential load does not follow the MIM corner, which moves C3 against C1 by 1.7 % from ss to ff, and one grounded pair moves C3 by 1.6 %, so whole squares cannot centre the spread.
+     - model bench node capacitances (design notes, drawn sections); rows f0, bw, irr
+     - tt +0.19 %, ss -0.62 %, ff +1.13 %. Every row met at ff in the clean-clone run named in the README.
+   * - L4
+     - An outer group of odd count in the ladder row went one unit more to the right, so the row lost its mirror symmetry unseen, and a row given more units than slots dropped units without a word.
+     - minor
+     - The row helpers stop the drawing with an error for an odd outer group and for a row without an equal dummy count of at least one at each end.
+     - a drawing with section3's g3 at 3 units and one with section1's cross group at 14, made once by hand
+     - Both drawings stopped with the error. The three sections' GDS are the same as before the change, cell by cell and layer by layer (KLayout layout comparison).
+   * - L5
+     - The section bench's load of next units (4, 8 and 4 a path) was written into the bench, so a changed count in the ladder table would leave it behind.
+     - minor
+     - The bench counts the units that the other sections drive from the node, from the ladder table.
+     - ``tests/test_benches.py`` (a table of other counts, and the fixtures' 4, 8 and 4)
+     - Test passes.
+   * - L6
+     - The comment of section3's array gave the reason for the row order of an earlier count of 5 grounded squares.
+     - minor
+     - Comment written for 6 grounded squares a kind, 3 a row, and 11 a floating half over two rows.
+     - the array check of the drawing helpers, which compares every kind's count with the table
+     - Drawing unchanged.
+   * - L7
+     - The section generator said it wrote a file only on a change so that make rebuilds no layout, but no make rule builds a layout from a schematic.
+     - minor
+     - Comment corrected: an unchanged table leaves the committed schematics untouched, time stamps too.
+     - none, a comment
+     - No change of behaviour.
+   * - L8
+     - The README, the datasheet, the layout results and the datasheet data script still said that only section1 is drawn.
+     - minor
+     - All set from the clean-clone run of the drawn ladder, and the README's block table says which blocks are drawn.
+     - the clean-clone run named in the README
+     - Figures and pictures of that run.
+   * - L9
+     - ``signoff/section2.toml`` and ``section3.toml`` include no locked limits.
+     - minor
+     - None. The locked limits hold rows for the whole filter and for section1 only. The two configurations copy section1's corners and judge the specification's f0 window as an own row, and each says so.
+     - ``signoff run`` on both configurations
+     - SIGNOFF PASS on both in the clean-clone run.
+   * - L10
+     - Found while the records of the drawn ladder were made, not by the review: with all three sections extracted f0 at a given code is about 1 % lower at tt than with section1 alone, and code 31 at ss reaches only 4.141 MHz, so 7 of 16 slow samples trim to code 31 and 4 of them stay below 4.092 MHz (lowest 4.063 MHz).
+     - major
+     - None in this change. The rows are met; re-centring the range by the trim's base and step is a redesign of the trim, left to its next revision.
+     - rows trim_reach and f0_mismatch; ``make review-irr`` and the codes run of ``make datasheet``
+     - trim_reach worst 4.0169 MHz (ff), f0_mismatch worst 3.906 MHz. Listed with its figures in the pending file.

@@ -1,7 +1,7 @@
 Review runs
 ===========
 
-The make targets below were run through ``signoff sim`` with the configuration ``signoff/bakshift.toml``. The sections up to the error budget were run before the reference and trim were redesigned, on the schematic with estimated wire loads, and the sections from the reference and trim chain on were run on the redesigned cells with section1 extracted. Each section names its target, its cells and what it printed. They hold no row, and CI does not run them.
+The make targets below were run through ``signoff sim`` with the configuration ``signoff/bakshift.toml``. The sections up to the error budget were run before the reference and trim were redesigned, on the schematic with estimated wire loads, the sections from the reference and trim chain on were run on the redesigned cells with section1 extracted, and those from the common-mode loops at the lightest load on with all three sections extracted. Each section names its target, its cells and what it printed. They hold no row, and CI does not run them.
 
 Trim codes (R1)
 ---------------
@@ -505,7 +505,7 @@ The row cmfb_gain is missed at xf_hot, with 17.32 dB at code 31 against at least
 
 - The gain at code 31 and 85 C 1.62 V falls as the poly resistors go from high (xf_hot_rc, 20.31 dB) to typical (xf_hot, 17.32 dB) to low (the sign-off ff corner, 11.8 dB in the full run, listed in ``signoff/pending``). The reference resistor is high-resistance poly, so a low sheet resistance raises every unit's current at a given code. The unit tail at code 31 is 10.48 uA at xf_hot_rc and 12.05 uA at xf_hot.
 - Between codes 0 and 31 at xf_hot, the gain of node 3 at 1 kHz falls from 22.9 to 7.3 while the tail rises from 3.35 to 12.05 uA, so the loop gain falls about as fast as the current rises.
-- A headroom run at code 31 at xf_hot (``signoff sim review/crossings.toml headroom --corner xf_hot --at temp=85 --at vdd=1.62 --at code=31 --samples 0 -j 3 --out build/review/crossings_xf_hot_headroom_code31``) gives 83.5 mV on the unit tails and 105.9 mV on the unit loads (xm4, xm5). No device has left saturation, so we read the loss as the node's output conductance rising with the current near the edge of saturation at hot and low supply, the same cause as the pending cmfb_gain entry.
+- A headroom run at code 31 at xf_hot (``signoff sim review/crossings.toml headroom --corner xf_hot --at temp=85 --at vdd=1.62 --at code=31 --samples 0 -j 3 --out build/review/crossings_xf_hot_headroom_code31``) gives 83.5 mV on the unit tails and 105.9 mV on the unit loads (xm4, xm5). No device has left saturation, so the loss is read as the node's output conductance rising with the current near the edge of saturation at hot and low supply, the same cause as the pending cmfb_gain entry.
 - The xf_hot part trims to code 12 and does not use code 31. The loop gain at code 12 was not measured, because the bench reads codes 0 and 31 only. At xf_hot_rc, where the part trims to code 25 or 26, the gain at code 31 is only 0.31 dB above the limit.
 
 Not run at the crossings
@@ -1578,3 +1578,146 @@ The clean-clone ``.ci/run`` of commit 6ef015f (empty HOME, 8 cores) took 24.3 mi
      - 27 s
 
 signoff reported 978 s for the rows of the filter and 414 s for its faults, and about 2 minutes for the section1 configuration with its DRC, LVS, extraction and fault.
+
+Common-mode loops at the lightest load (L1)
+-------------------------------------------
+
+``make review-light-load`` runs the cmfb_loop bench at 0.5 pF a side, the lightest permitted output load, at the cmfb_pm row's temperatures and supplies on every process corner, with all three sections drawn and extracted (commit cd9a3d3, ``-j 4``, one corner at a time, into ``build/review/light_load_CORNER``). section3's grounded capacitor is small because the 1 pF of the trim is part of C3, so the node 3 loop has the least capacitance at this end. The node 3 figure is the smaller of codes 0 and 31; the 1 pF figure is that of the same point in the whole run of commit 2225eb6 in the project folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Node 3 margin, 0.5 pF
+     - Node 3 margin, 1 pF
+     - Node 3 |L(0)| least
+     - Worst loop margin, 0.5 pF
+   * - tt -20 C 1.62 V
+     - 64.6 deg
+     - 66.1 deg
+     - 34.1
+     - 60.4 deg
+   * - tt -20 C 1.98 V
+     - 62.4 deg
+     - 63.9 deg
+     - 47.7
+     - 57.8 deg
+   * - tt 85 C 1.62 V
+     - 64.7 deg
+     - 66.0 deg
+     - 18.1
+     - 60.2 deg
+   * - tt 85 C 1.98 V
+     - 62.3 deg
+     - 63.8 deg
+     - 29.9
+     - 57.6 deg
+   * - ss -20 C 1.62 V
+     - 66.0 deg
+     - 67.4 deg
+     - 37.2
+     - 62.1 deg
+   * - ss -20 C 1.98 V
+     - 63.7 deg
+     - 65.2 deg
+     - 51.8
+     - 59.4 deg
+   * - ss 85 C 1.62 V
+     - 65.9 deg
+     - 67.2 deg
+     - 20.1
+     - 61.6 deg
+   * - ss 85 C 1.98 V
+     - 63.6 deg
+     - 65.0 deg
+     - 32.9
+     - 59.0 deg
+   * - ff -20 C 1.62 V
+     - 63.2 deg
+     - 64.8 deg
+     - 30.4
+     - 58.8 deg
+   * - ff -20 C 1.98 V
+     - 61.0 deg
+     - 62.6 deg
+     - 43.0
+     - 56.2 deg
+   * - ff 85 C 1.62 V
+     - 63.6 deg
+     - 65.1 deg
+     - 15.6
+     - 59.0 deg
+   * - ff 85 C 1.98 V
+     - 61.1 deg
+     - 62.7 deg
+     - 26.4
+     - 56.2 deg
+
+Halving the load takes 1.3 to 1.6 degrees from the node 3 loop, which keeps at least 61.0 degrees. The worst loop at 0.5 pF is node 2's at ff 1.98 V (56.2 degrees at code 0), the same loop and figure as at 1 pF, because node 2 has no output load. The low-frequency gain at 0.5 pF is at least 23.9 dB (ff 85 C 1.62 V, code 31), as at 1 pF: the load does not change the loops' DC gain.
+
+CI time of the drawn ladder
+---------------------------
+
+The clean-clone ``.ci/run`` of commit cd9a3d3 (empty HOME, 8 cores, nothing else running) took 1636 s, 27.3 minutes, with all three sections extracted in every row: under 20 s of build, layout and 214 tests, then the four configurations, the three sections' on three cores each beside the filter's at signoff's own core count (8). The section configurations were done within 70 s. signoff reported 1125 s for the filter's rows and 502 s for its faults, each fault on two of the eight cores, so two cores stood idle while the faults ran. The landing CI of commit ceb125c, with the same benches, took 1780 s. Time of every bench, summed over its points (wall time of each point, from the time stamps of its command files and logs in the run folders):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Points
+     - Time
+   * - trim
+     - 147
+     - 2993 s
+   * - irr
+     - 48
+     - 1864 s
+   * - bias_startup
+     - 12
+     - 982 s
+   * - cmfb_loop
+     - 12
+     - 946 s
+   * - im3
+     - 9
+     - 771 s
+   * - function
+     - 3
+     - 356 s
+   * - noise
+     - 6
+     - 272 s
+   * - model
+     - 3
+     - 165 s
+   * - cmfb_inputs_exchanged (fault)
+     - 12
+     - 823 s
+   * - bias_startup_open (fault)
+     - 12
+     - 699 s
+   * - section2_cross_units_dropped (fault)
+     - 3
+     - 134 s
+   * - section1_pole (section1 configuration)
+     - 3
+     - 32 s
+   * - section2_pole (section2 configuration)
+     - 3
+     - 47 s
+   * - section3_pole (section3 configuration)
+     - 3
+     - 23 s
+
+Against the first release the benches take 11 % more in all (trim -8 % with the secant search, irr +17 %, cmfb_loop +34 %, im3 +28 %, bias_startup +39 %, function +36 %), because the extracted sections 2 and 3 carry their wiring capacitors. The trim search took 5.48 sweeps a trim on average over the trim bench's 147 points, the untrimmed sweep included. ``make check`` now runs the filter's configuration with nine jobs, so that each fault gets three and all eight cores work while they run.
+
+Datasheet runs with the drawn ladder
+------------------------------------
+
+``make datasheet`` was run again on the cells and benches of commit cd9a3d3, with all three sections extracted, one target at a time at signoff's own core count, after the clean-clone run above: the model run, the spread runs (32 samples a corner at the model run's code), the irr run (16 samples a corner) and the codes run, the budget runs (nominal, then 16 samples a corner), then the model record, the budget sweep, the curves and the plots. The figures are in ``doc/datasheet.rst``. The points that changed against the runs of commit 17fb468 behind the earlier datasheet:
+
+- The model run trims to codes 11, 30 and 1 at tt, ss and ff (13, 30 and 3 before), and the model's f0 lies +0.123, +0.334 and +0.016 % from the transistors'.
+- The codes run is monotonic at every corner. Code 0 to 1 is the largest step (4.49 % at tt, 4.33 % at ss, 4.56 % at ff) and the top step is about 1 %. Code 0 at ff gives 3.918 MHz and code 31 at ss 4.141 MHz (pending item trim_top_ss).
+- The irr run gives the same samples as the clean-clone run's rows irr and trim_reach (43.855 dB worst, ss sample 5; trimmed f0 4.0169 to 4.1346 MHz).
+- The budget runs give irr_db 45.98 to 46.00 dB nominal and 43.55 dB lowest of 48 samples (ss), with 0.5 % and 0.5 degrees of front end.
+- The model record's worst of 1,000 filter-alone samples is 41.83 dB at ss, and 38.45 dB with the front end (ff).

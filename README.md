@@ -14,44 +14,71 @@ Bakshift is a third-order Butterworth complex (polyphase) Gm-C bandpass filter f
                                       +----------------------------------------------+
 ```
 
+| Block | Files | What it is | Drawn |
+|---|---|---|---|
+| section1 | `cells/section1.spice`, `layout/section1.tcl` | ladder node 1 of both paths: 25 units a path, C1, two CMFB amplifiers | drawn, 403 by 272 um; every row simulates its extracted netlist |
+| section2 | `cells/section2.spice`, `layout/section2.tcl` | ladder node 2: 34 units a path, C2 = 2 C1, two CMFB amplifiers | drawn, 718 by 272 um; extracted in every row |
+| section3 | `cells/section3.spice`, `layout/section3.tcl` | ladder node 3 and the outputs: 21 units a path, C3 with the output load, two CMFB amplifiers | drawn, 427 by 267 um; extracted in every row |
+| gm_unit | `cells/gm_unit.spice` | the source-degenerated transconductor unit that every G is built from | drawn inside each section |
+| cmfb | `cells/cmfb.spice` | a node's common-mode feedback amplifier | drawn inside each section |
+| bias | `cells/bias.spice` | constant-gm reference and the vcm replica | schematic |
+| trim | `cells/trim.spice` | 5-bit current trim of the unit bias | schematic |
+| top | `cells/bakshift.spice` | the blocks joined | schematic, with estimated routing of the bias lines (300 fF on vbn and vbp, 200 fF on vcm) and of the nodes between the sections (20 fF a net) |
+
+The count of units and capacitor squares of every section is in `cells/ladder.txt`, from which `cells/make_sections.py` writes the section schematics and the drawing scripts fill their rows and check their arrays.
+
 ## Results
 
-The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a clean clone of commit 6ef015f, with an empty HOME, which took 24.3 minutes on 8 cores (204 tests passed). Every row of the whole filter simulates section1 drawn and extracted (capacitance only), with the other blocks as schematics with estimated wire loads; the model row compares the Verilog-A model with the same transistors. Both configurations ended in SIGNOFF PASS: `signoff run signoff/bakshift.toml` with every row met and its three planted faults caught, and `signoff run signoff/section1.toml` with its layout fault caught. The schematic figures beside these are in `doc/layout_results.rst`, and `doc/datasheet.rst` gives them as a datasheet. Only a last line of SIGNOFF PASS from `signoff` is signed off.
+The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a clean clone of commit cd9a3d3, with an empty HOME, which took 27.3 minutes on 8 cores (214 tests passed). Every row of the whole filter simulates the three ladder sections drawn and extracted (capacitance only), with the reference, the trim and the top cell's wiring as schematics with estimated wire loads; the model row compares the Verilog-A model with the same transistors. signoff's status column says "on the schematic" because those blocks are not drawn. All four configurations ended in SIGNOFF PASS: `signoff run signoff/bakshift.toml` with every row met and its three planted faults caught, and `signoff run` on `signoff/section1.toml` (with its layout fault caught), `section2.toml` and `section3.toml`. The figures of the schematic and of section1 alone drawn beside these are in `doc/layout_results.rst`, and `doc/datasheet.rst` gives them as a datasheet. Only a last line of SIGNOFF PASS from `signoff` is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Centre frequency after trim, held across supply and temperature | at least 3.8874, at most 4.2966 | 4.2013 | MHz | ff temp=85 vdd=1.98 | 4.0072 | 4.2013 | met on the schematic |
-| -3 dB bandwidth after trim | at least 2.2 | 2.3948 | MHz | ss temp=-20 vdd=1.62 | 2.3948 | 2.5089 | met on the schematic |
-| Centre frequency before trim, at the nominal code, 27 C and 1.8 V; its spread over corners is reported | no limit | 4.3255 | MHz | tt temp=-20 vdd=1.62 | 3.2665 | 5.8094 | measured on the schematic (stretch) |
-| Image rejection, response at +4.092 MHz against -4.092 MHz, after trim, worst of the mismatch run | at least 30 | 43.601 | dB | ss sample 5 | 43.601 | 47.82 | met on the schematic |
-| Image rejection, stretch goal | at least 35 | 43.601 | dB | ss sample 5 | 43.601 | 47.82 | met on the schematic (stretch) |
-| Integrated differential output noise, 2.9 to 5.3 MHz, from .noise | at most 200 | 88.316 | uVrms | ff temp=85 | 70.262 | 88.316 | met on the schematic |
-| Two-tone IM3, quadrature tones at 3.7 and 4.3 MHz of 50 mVpp differential each, low supply | at most -35 | -51.255 | dBc | ff vdd=1.62 | -53.394 | -51.255 | met on the schematic |
-| Power at typical, 1.8 V, 27 C, after trim, from a transient | at most 3 | 1.9877 | mW | tt | 1.9877 | 1.9877 | met on the schematic |
-| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at typical | at least 30 | 47.548 | dB | tt | 47.548 | 47.548 | met on the schematic |
-| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at every corner | at least 30 | 47.141 | dB | ff | 47.141 | 47.708 | met on the schematic |
-| Phase margin of each common-mode feedback loop, with its node's real load | at least 45 | 54.697 | deg | ff temp=-20 vdd=1.98 | 54.697 | 62.911 | met on the schematic |
-| Constant-gm bias start-up: time from the supply ramp's end until its current settles within 2 % | at most 20 | 5.1901 | us | ss temp=-20 vdd=1.62 | 1.3624 | 5.1901 | met on the schematic |
-| Verilog-A model against transistors on centre frequency, same corner (model) | at most 1.5 | 0.33095 | % | ss | 0.016834 | 0.33095 | met on the schematic |
-| Two-tone IM3 as the im3 row, at both ends of the temperature range on every process corner, code held from the 27 C trim | at most -35 | -43.584 | dBc | ff temp=-20 vdd=1.62 | -64.46 | -43.584 | met on the schematic |
-| Trimmed f0 of every mismatch sample at 27 C and 1.8 V, within 2.5 % of 4.092 MHz, so no sample runs out of trim range | at least 3.9897, at most 4.1943 | 4.0019 | MHz | ff sample 7 | 4.0019 | 4.1673 | met on the schematic |
-| Centre frequency after trim in every mismatch sample, at both ends of the temperature range, low supply and the largest permitted load | at least 3.8874, at most 4.2966 | 3.9059 | MHz | ss cload=1.5p temp=-20 vdd=1.62 sample 3 | 3.9059 | 4.1638 | met on the schematic |
-| -3 dB bandwidth after trim in every mismatch sample, at the same points as f0_mismatch | at least 2.2 | 2.3321 | MHz | ss cload=1.5p temp=-20 vdd=1.62 sample 3 | 2.3321 | 2.4814 | met on the schematic |
+| Centre frequency after trim, held across supply and temperature | at least 3.8874, at most 4.2966 | 3.9994 | MHz | ss temp=-20 vdd=1.62 | 3.9994 | 4.1263 | met on the schematic |
+| -3 dB bandwidth after trim | at least 2.2 | 2.3904 | MHz | ss temp=-20 vdd=1.62 | 2.3904 | 2.4671 | met on the schematic |
+| Centre frequency before trim, at the nominal code, 27 C and 1.8 V; its spread over corners is reported | no limit | 4.2818 | MHz | tt temp=-20 vdd=1.62 | 3.2602 | 5.6949 | measured on the schematic (stretch) |
+| Image rejection, response at +4.092 MHz against -4.092 MHz, after trim, worst of the mismatch run | at least 30 | 43.855 | dB | ss sample 5 | 43.855 | 47.784 | met on the schematic |
+| Image rejection, stretch goal | at least 35 | 43.855 | dB | ss sample 5 | 43.855 | 47.784 | met on the schematic (stretch) |
+| Integrated differential output noise, 2.9 to 5.3 MHz, from .noise | at most 200 | 88.468 | uVrms | ff temp=85 | 70.426 | 88.468 | met on the schematic |
+| Two-tone IM3, quadrature tones at 3.7 and 4.3 MHz of 50 mVpp differential each, low supply | at most -35 | -51.136 | dBc | ff vdd=1.62 | -53.284 | -51.136 | met on the schematic |
+| Power at typical, 1.8 V, 27 C, after trim, from a transient | at most 3 | 2.0749 | mW | tt | 2.0749 | 2.0749 | met on the schematic |
+| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at typical | at least 30 | 47.502 | dB | tt | 47.502 | 47.502 | met on the schematic |
+| Whole circuit from power-up: passes a +4.092 MHz quadrature tone and rejects the -4.092 MHz one, in transient, at every corner | at least 30 | 47.502 | dB | tt | 47.502 | 47.843 | met on the schematic |
+| Phase margin of each common-mode feedback loop, with its node's real load | at least 45 | 56.232 | deg | ff temp=85 vdd=1.98 | 56.232 | 62.076 | met on the schematic |
+| Constant-gm bias start-up: time from the supply ramp's end until its current settles within 2 % | at most 20 | 5.1993 | us | ss temp=-20 vdd=1.62 | 1.3532 | 5.1993 | met on the schematic |
+| Verilog-A model against transistors on centre frequency, same corner (model) | at most 1.5 | 0.33362 | % | ss | 0.015772 | 0.33362 | met on the schematic |
+| Two-tone IM3 as the im3 row, at both ends of the temperature range on every process corner, code held from the 27 C trim | at most -35 | -43.458 | dBc | ff temp=-20 vdd=1.62 | -64.367 | -43.458 | met on the schematic |
+| Trimmed f0 of every mismatch sample at 27 C and 1.8 V, within 2.5 % of 4.092 MHz, so no sample runs out of trim range | at least 3.9897, at most 4.1943 | 4.0169 | MHz | ff sample 15 | 4.0169 | 4.1346 | met on the schematic |
+| Centre frequency after trim in every mismatch sample, at both ends of the temperature range, low supply and the largest permitted load | at least 3.8874, at most 4.2966 | 3.906 | MHz | ss cload=1.5p temp=-20 vdd=1.62 sample 3 | 3.906 | 4.1914 | met on the schematic |
+| -3 dB bandwidth after trim in every mismatch sample, at the same points as f0_mismatch | at least 2.2 | 2.3354 | MHz | ss cload=1.5p temp=-20 vdd=1.62 sample 3 | 2.3354 | 2.5072 | met on the schematic |
 | Low-frequency gain of each common-mode loop, at least 20 dB, so the loop still regulates where the margin is read | at least 20 | 23.858 | dB | ff temp=85 vdd=1.62 | 23.858 | 34.282 | met on the schematic |
 | Current left in the bias start-up device and the trim start-up assist after each supply ramp, at code 0 | at most 10 | 0.0034793 | nA | ff temp=85 vdd=1.98 | 3.1514e-07 | 0.0034793 | met on the schematic |
-| Centre frequency after trim with 0.5 pF and 1.5 pF per output side, the ends of the permitted load, trimmed with the same load | at least 3.8874, at most 4.2966 | 3.9832 | MHz | ss cload=1.5p temp=-20 vdd=1.62 | 3.9832 | 4.1697 | met on the schematic |
-| -3 dB bandwidth after trim at the ends of the permitted load | at least 2.2 | 2.3754 | MHz | ss cload=1.5p temp=-20 vdd=1.62 | 2.3754 | 2.4916 | met on the schematic |
+| Centre frequency after trim with 0.5 pF and 1.5 pF per output side, the ends of the permitted load, trimmed with the same load | at least 3.8874, at most 4.2966 | 3.9767 | MHz | ss cload=1.5p temp=-20 vdd=1.62 | 3.9767 | 4.147 | met on the schematic |
+| -3 dB bandwidth after trim at the ends of the permitted load | at least 2.2 | 2.3754 | MHz | ss cload=1.5p temp=-20 vdd=1.62 | 2.3754 | 2.4756 | met on the schematic |
 
-Section1 alone, drawn and extracted. This table comes from `signoff run signoff/section1.toml --release` in the same clean clone, which replaced the plain run's build folder; both runs passed the same three rows on the same commit.
+Each section alone, drawn and extracted, from its own configuration in the same clean clone.
+
+section1:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Centre of section1's complex pole, the peak of its I response to a +f input with the node 2 inputs at vcm, after trim at 27 C and 1.8 V, held at the corner's supply and temperature | at least 3.8874, at most 4.2966 | 3.9835 | MHz | ss | 3.9835 | 4.1964 | met |
 | Centre of section1's pole over its half bandwidth at the trim point, within 2 % of the schematic's figure at every corner | at least 2.947, at most 3.027 | 2.9601 |  | ss | 2.9601 | 2.9706 | met |
 
+section2:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Centre of section2's complex pole, the peak of its I response to a +f input on the node 1 inputs with the node 3 inputs at vcm, read from a fine sweep around it, after trim at 27 C and 1.8 V, held at the corner's supply and temperature | at least 3.8874, at most 4.2966 | 3.9874 | MHz | ss | 3.9874 | 4.1835 | met |
+
+section3:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Centre of section3's complex pole, the peak of its I response to a +f input on the node 2 inputs with 1 pF on each output, after trim at 27 C and 1.8 V, held at the corner's supply and temperature | at least 3.8874, at most 4.2966 | 4.0088 | MHz | ss | 4.0088 | 4.1483 | met |
+
 ## First release
 
-The first release is commit 6ef015f. In the clean clone of the results above, after `.ci/run`, the release bars were run on each configuration:
+The first release is commit 6ef015f, with section1 alone drawn. In a clean clone of that commit, after `.ci/run`, the release bars were run on each configuration:
 
 | Command | Last line | Named as open |
 |---|---|---|
@@ -76,7 +103,7 @@ The outputs are the last ladder node itself, so their load is part of C3. The tr
 
 ## Trim
 
-At 27 C and 1.8 V the code starts at 13, the nominal code. f0 is measured from an AC sweep of the I output with a +f input, as the midpoint of the -3 dB edges, and the code nearest 4.092 MHz is kept. The benches find it by bisection, which gives the same code because f0 rises monotonically with the code. The code is then held across supply and temperature. The f0 at code 13 is the untrimmed f0.
+At 27 C and 1.8 V the code starts at 13, the nominal code. f0 is measured from an AC sweep of the I output with a +f input, as the midpoint of the -3 dB edges, and the code nearest 4.092 MHz is kept. The benches find it by a bracketing search: each next code lies on the line through the logarithms of f0 at the two simulated codes nearest the crossing, with a bisection step wherever the bracket has not shrunk to two thirds of its width. Because f0 rises monotonically with the code, it ends at the same pair of codes as bisection, and the nearer of the two is kept. The code is then held across supply and temperature. The f0 at code 13 is the untrimmed f0.
 
 ## Model and error budget
 
@@ -88,11 +115,15 @@ python3 model/error_budget.py --gain-pct 0.5 --phase-deg 0.5 --no-filter     # i
 
 `make datasheet` runs the review benches behind the datasheet (model, spread, budget, irr and codes at every corner), the 1,000-sample model record and the plots. `doc/datasheet.rst` holds the pin table, the trim procedure, the electrical characteristics and the main curves.
 
-## Section1 layout
+## Layout
 
-The first I/Q section is drawn by `layout/section1.tcl` from the kit's Magic device generators, 403 by 272 um. The cross-coupling units of both paths alternate in one row with dummies at the ends, the input units alternate the same way, and each path's C1 array is common-centroid in a ring of dummies, with the Q half mirrored from the I half. `signoff/section1.toml` checks its DRC, LVS and extraction and judges it alone on its pole (row pole) and on the ratio of the pole's centre to its half bandwidth (row pole_ratio). Every row of `signoff/bakshift.toml` simulates the extracted section1, and `doc/layout_results.rst` sets those figures beside the schematic's. `make layout-png` draws `doc/section1_layout.png`.
+The three ladder sections are drawn by `layout/section1.tcl`, `section2.tcl` and `section3.tcl` from the kit's Magic device generators, with every shared cell and drawing step in `layout/helpers.tcl`; `make layout` builds them. In each, the cross-coupling units of both paths alternate in one row with dummies at the ends, the ladder units alternate the same way in a second row, and each path's capacitor array is common-centroid in a ring of dummies, with the Q half mirrored from the I half. `signoff/section1.toml`, `section2.toml` and `section3.toml` check each section's DRC, LVS and extraction and judge it alone on its pole (row pole; section1 also on the ratio of the pole's centre to its half bandwidth, row pole_ratio). Every row of `signoff/bakshift.toml` simulates all three extracted sections, and `doc/layout_results.rst` sets those figures beside the schematic's and beside those with section1 alone drawn. `make layout-png` draws the pictures below from the GDS.
 
 ![section1](doc/section1_layout.png)
+
+![section2](doc/section2_layout.png)
+
+![section3](doc/section3_layout.png)
 
 ## Set-up and use
 
@@ -109,9 +140,9 @@ make check    # the measurement tests, then signoff run on every configuration i
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit a block; `make_sections.py` writes the three sections from their counts |
+| cells | one SPICE subcircuit a block; `ladder.txt`, the unit and capacitor counts, from which `make_sections.py` writes the three sections |
 | benches | the Python command benches and their shared measurement code |
-| layout | the Magic Tcl script of section1 and the script that renders its picture |
+| layout | the shared drawing helpers, the Magic Tcl script of each section and the script that renders their pictures |
 | signoff | the sign-off configurations, the locked limits copies and the pending list |
 | review | the crossing and mixed corners of the review runs, which CI does not run |
 | model | the Verilog-A model, the error budget, the budget sweep and the model record |
