@@ -1721,3 +1721,5 @@ Datasheet runs with the drawn ladder
 - The irr run gives the same samples as the clean-clone run's rows irr and trim_reach (43.855 dB worst, ss sample 5; trimmed f0 4.0169 to 4.1346 MHz).
 - The budget runs give irr_db 45.98 to 46.00 dB nominal and 43.55 dB lowest of 48 samples (ss), with 0.5 % and 0.5 degrees of front end.
 - The model record's worst of 1,000 filter-alone samples is 41.83 dB at ss, and 38.45 dB with the front end (ff).
+
+The clean-clone ``.ci/run`` of commit 9459823, the first with the filter's run at nine jobs and otherwise the same cells and benches, took 1494 s (24.9 minutes, empty HOME, 8 cores). signoff reported 1095 s for the filter's rows and 387 s for its faults (cmfb_inputs_exchanged 859 s, bias_startup_open 755 s and section2_cross_units_dropped 167 s over their points), and the four configurations ended in SIGNOFF PASS with the same tables as the run of commit cd9a3d3, every fault caught by the same figures.
