@@ -147,3 +147,8 @@ Common-mode loop bench out of memory
 ------------------------------------
 
 The first clean-clone CI with all three sections extracted, with the filter's run at 10 jobs, ended in SIGNOFF FAIL after 27.8 minutes: one cmfb_loop point (ss 85 C 1.62 V) grew to 3.8 GB and was killed for memory, so cmfb_pm and cmfb_gain had no value there and the CMFB fault could not be judged. The bench makes 24 AC sweeps of the whole extracted filter at a point, and ngspice keeps every sweep's plot. It now frees each plot once its loop gain is read (1.45 GB, the same figures in a standalone run), and the filter's run went back to signoff's own core count.
+
+Top trim code short at ss
+-------------------------
+
+With sections 2 and 3 extracted, f0 at a given code came out about 1 % lower at tt than with section1 alone drawn (untrimmed 4.2818 against 4.3255 MHz), and code 31 at ss reaches only 4.1405 MHz. In the clean-clone run of commit cd9a3d3, 4 of the 16 ss samples stay at code 31 below 4.092 MHz (lowest 4.0627 MHz). The trim's range had been centred on a filter whose sections 2 and 3 were schematics with estimated wiring; the shares of the changed netlists and of the reset capacitor counts in the shift were not separated. Every row is met. No fix is made yet: re-centring the range by the trim's base and step is a redesign of the trim, and the item stands in the pending file.

@@ -1723,3 +1723,14 @@ Datasheet runs with the drawn ladder
 - The model record's worst of 1,000 filter-alone samples is 41.83 dB at ss, and 38.45 dB with the front end (ff).
 
 The clean-clone ``.ci/run`` of commit 9459823, the first with the filter's run at nine jobs and otherwise the same cells and benches, took 1494 s (24.9 minutes, empty HOME, 8 cores). signoff reported 1095 s for the filter's rows and 387 s for its faults (cmfb_inputs_exchanged 859 s, bias_startup_open 755 s and section2_cross_units_dropped 167 s over their points), and the four configurations ended in SIGNOFF PASS with the same tables as the run of commit cd9a3d3, every fault caught by the same figures.
+
+Open items with the drawn ladder
+--------------------------------
+
+The two review items of the first release were run again on the cells of commit 567b673, with all three sections extracted, to see whether drawing sections 2 and 3 moved them:
+
+- ``signoff sim signoff/bakshift.toml drift --corner ss --samples 0 -j 4`` (the ss line of ``make review-drift``): the trim lands at code 30 (4.1001 MHz), and f0 at the held code falls to 3.9995 MHz, -2.45 %, at -20 C 1.62 V, as with section1 alone.
+- ``signoff sim review/crossings.toml headroom --corner xfs_hot --at code=31 --at vdd=1.62 --samples 0 -j 3`` (the first xfs_hot line of ``make review-mixed``): the lvt PMOS cascodes xpc2c, xrbc and xrcc keep 16.3, 19.3 and 29.8 mV beyond saturation (16.3, 19.1 and 29.7 mV with section1 alone), and the next device keeps 58.5 mV.
+
+Both still miss the design's own windows and stay in the pending file.
+

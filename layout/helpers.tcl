@@ -512,7 +512,7 @@ proc unit_row {slots kinds y channel base reach} {
     }
     set left [expr {-$unit_pitch * $slots / 2.0}]
     set top [expr {$base + 0.8 * ([llength $channel] - 1) + 0.2}]
-    set first [expr {($slots - [llength $kinds]) / 2}]
+    set first [expr {$spare / 2}]
     for {set slot 0} {$slot < $slots} {incr slot} {
         set x [expr {$left + $unit_pitch * ($slot + 0.5)}]
         set kind [lindex $kinds [expr {$slot - $first}]]
