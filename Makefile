@@ -156,7 +156,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # The section schematics are written from the count table first, so that a changed count moves the drawing
 # and its LVS reference together.
 SECTION_GDS := $(foreach n,1 2 3,build/layout/section$(n).gds)
-layout: schematics $(SECTION_GDS)
+layout: schematics $(SECTION_GDS) build/layout/replica.gds
 
 schematics:
 	$(PYTHON) cells/make_sections.py
@@ -166,7 +166,13 @@ build/layout/section%.gds: layout/section%.tcl layout/helpers.tcl cells/ladder.t
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null
 	test -s $@
 
-layout-png: $(foreach n,1 2 3,doc/section$(n)_layout.png)
+# The replica takes its unit counts and small devices' sizes from its schematic.
+build/layout/replica.gds: layout/replica.tcl layout/helpers.tcl cells/replica.spice
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null
+	test -s $@
 
-doc/section%_layout.png: build/layout/section%.gds layout/render.py
+layout-png: $(foreach n,1 2 3,doc/section$(n)_layout.png) doc/replica_layout.png
+
+doc/%_layout.png: build/layout/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@

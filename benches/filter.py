@@ -251,6 +251,7 @@ class Filter:
         return self.sim.vector(f"v({output}_p)") - self.sim.vector(f"v({output}_n)")
 
     output = "iout"
+    target = F_IF
 
     def figures(self, freq, magnitude):
         """Centre and -3 dB width of one swept response."""
@@ -273,13 +274,13 @@ class Filter:
         return self.f0_by_code[code]
 
     def trim(self):
-        """Search for the code nearest F_IF at 27 C and 1.8 V; returns (code, untrimmed f0)."""
+        """Search for the code nearest the target at 27 C and 1.8 V; returns (code, untrimmed f0)."""
         self.set_condition(TRIM_TEMP, TRIM_VDD)
         untrimmed = self.f0_at(NOMINAL_CODE)
 
         # f0 rises with the code. low and high bracket the crossing, and an end code is
         # simulated only when the search reaches it.
-        if untrimmed < F_IF:
+        if untrimmed < self.target:
             low, high = NOMINAL_CODE, 2 ** BITS
         else:
             low, high = -1, NOMINAL_CODE
@@ -287,18 +288,18 @@ class Filter:
         while high - low > 1:
             middle = self.next_code(low, high, last_width)
             last_width = high - low
-            if self.f0_at(middle) >= F_IF:
+            if self.f0_at(middle) >= self.target:
                 high = middle
             else:
                 low = middle
 
         candidates = [code for code in (low, high) if 0 <= code < 2 ** BITS]
-        code = min(candidates, key=lambda candidate: (abs(self.f0_at(candidate) - F_IF), candidate))
+        code = min(candidates, key=lambda candidate: (abs(self.f0_at(candidate) - self.target), candidate))
         self.set_code(code)
         return code, untrimmed
 
     def next_code(self, low, high, last_width):
-        """A code strictly inside the bracket, where f0 is expected to reach F_IF: on the secant of log f0
+        """A code strictly inside the bracket, where f0 is expected to reach the target: on the secant of log f0
         through the simulated codes nearest the crossing, or at the nominal step from the one simulated code.
         A bracket that has not shrunk to two thirds of last_width, its width at the last guess, takes
         bisection instead, so the search ends with the same bracket as bisection in at most twice its steps."""
@@ -308,10 +309,10 @@ class Filter:
         points = [(code, math.log(self.f0_by_code[code])) for code in simulated[:2]]
         if len(points) == 2 and points[0][1] != points[1][1]:
             (code_a, log_a), (code_b, log_b) = points
-            guess = code_a + round((math.log(F_IF) - log_a) * (code_b - code_a) / (log_b - log_a))
+            guess = code_a + round((math.log(self.target) - log_a) * (code_b - code_a) / (log_b - log_a))
         else:
             code, log_f0 = points[0]
-            guess = code + round((math.log(F_IF) - log_f0) / math.log(1 + NOMINAL_STEP))
+            guess = code + round((math.log(self.target) - log_f0) / math.log(1 + NOMINAL_STEP))
         return min(max(guess, low + 1), high - 1)
 
     def spot(self, sign):
@@ -323,6 +324,11 @@ class Filter:
         phasors = tuple(complex(self.output_phasors(output)[0]) for output in ("iout", "qout"))
         self.set_phasors(+1)
         return phasors
+
+    def set_inputs(self, magnitude):
+        """The AC magnitude of every input source."""
+        for name in ("iin_p", "iin_n", "qin_p", "qin_n"):
+            self.sim.command(f"alter @vac_{name}[acmag]={magnitude:g}")
 
     def set_phasors(self, sign):
         """Q = -j (sign +1, the wanted side) or Q = +j (sign -1, the image) against I = 1."""

@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
-"""Image rejection at 4.092 MHz after trim, worse of the I and Q outputs, with the sample's trimmed f0."""
+"""Image rejection at 4.092 MHz after trim, worse of the I and Q outputs, with the sample's trimmed f0, and the
+replica's resonance against that f0 at the trimmed code in the same draw."""
 
-from filter import TRIM_TEMP, TRIM_VDD, Filter, condition, filter_fixture, report, run
-from measure import image_rejection_db, worst
+from filter import TRIM_TEMP, TRIM_VDD, Filter, condition, filter_fixture, report, run, top_lines
+from measure import image_rejection_db, relative_change_pct, worst
+from replica import control_lines, design_k, injection_lines, replica_lines, resonance, set_injection
+
+REPLICA_PREFIX = "r_"
 
 
 def rejection(dut):
@@ -12,10 +16,23 @@ def rejection(dut):
 
 def main():
     point = condition()
-    dut = Filter(point, "bakshift irr", filter_fixture(point))
+    k = design_k()
+    # The top is flattened into the bench so that the replica takes its bias lines. Its injection stays at
+    # zero while the filter is swept, and the filter's inputs while the replica is.
+    fixture = filter_fixture(point, dut=top_lines()) + replica_lines(prefix=REPLICA_PREFIX) + \
+        injection_lines(REPLICA_PREFIX, "0") + control_lines()
+    dut = Filter(point, "bakshift irr", fixture)
+    dut.sim.command(f"alter vpin_enable dc={TRIM_VDD:g}")
     code, _ = dut.trim()
     trimmed_f0 = dut.f0_at(code)
     at_trim = rejection(dut)
+
+    dut.set_inputs(0)
+    set_injection(dut.sim, 1e-9)
+    replica_f = resonance(dut, REPLICA_PREFIX + "i")
+    set_injection(dut.sim, 0)
+    dut.set_inputs(0.5)
+    k_error = relative_change_pct(replica_f / trimmed_f0, k)
 
     dut.set_condition(point["temp"], point["vdd"])
     at_run = rejection(dut)
@@ -30,6 +47,9 @@ def main():
     report("f0_trimmed_mhz", trimmed_f0 / 1e6)
     report("code", code)
     report("redraw_db", max(abs(a - b) for a, b in zip(at_trim, again)))
+    print(f"replica {replica_f / 1e6:.5f} MHz at code {code}, k {replica_f / trimmed_f0:.5f} against {k:.5f}")
+    report("replica_mhz", replica_f / 1e6)
+    report("k_error_pct", k_error)
     dut.close()
 
 

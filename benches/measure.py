@@ -289,6 +289,80 @@ def settle_time(time, value, target, tol, t_start):
     return crossing - t_start
 
 
+# OSCILLATION
+
+def rising_crossings(time, signal, t_start, level=0.0):
+    """Times at which signal rises through level after t_start, interpolated between samples."""
+    time, signal = _waveform(time, signal, "signal")
+    t_start, level = _scalar("t_start", t_start), _scalar("level", level)
+    if not time[0] <= t_start < time[-1]:
+        raise MeasureError(f"t_start {t_start:g} s is outside the data")
+    below = signal[:-1] < level
+    rising = np.flatnonzero(below & (signal[1:] >= level) & (time[:-1] >= t_start))
+    t0, t1 = time[rising], time[rising + 1]
+    y0, y1 = signal[rising], signal[rising + 1]
+    return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+
+
+def oscillation_frequency(time, signal, t_start, cycles_min=8):
+    """Mean frequency over the whole cycles between the first and last rising zero crossings after t_start."""
+    crossings = rising_crossings(time, signal, t_start)
+    if crossings.size < cycles_min + 1:
+        raise MeasureError(f"{max(crossings.size - 1, 0)} whole cycles after t_start, needs {cycles_min}")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def trapezoidal_correction(frequency, time, t_start):
+    """The frequency of a linear oscillation whose trapezoidal simulation on the steps of time after t_start
+    rang at frequency. Each step h turns the simulated phasor by 2 atan(omega h / 2) instead of omega h,
+    so the simulated frequency lies under the true one by about (omega h)^2 / 12."""
+    frequency, t_start = _scalar("frequency", frequency), _scalar("t_start", t_start)
+    time = _vector("time", time, minimum_length=2)
+    _ascending("time", time)
+    steps = np.diff(time[time >= t_start])
+    if steps.size == 0:
+        raise MeasureError("no step after t_start")
+    if frequency <= 0 or np.pi * frequency * steps.max() >= np.pi / 2:
+        raise MeasureError(f"{frequency:g} Hz is not resolved by steps up to {steps.max():g} s")
+    phase = 2 * np.pi * frequency * steps.sum()
+
+    def turned(true):
+        return np.sum(2 * np.arctan(np.pi * true * steps)) - phase
+
+    low, high = frequency, frequency
+    while turned(high) < 0:
+        high *= 1.01
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if turned(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def cycle_amplitudes(time, signal, t_start):
+    """Half the peak-to-peak swing of each whole cycle between rising zero crossings, at the cycle's end."""
+    time, signal = _waveform(time, signal, "signal")
+    crossings = rising_crossings(time, signal, t_start)
+    if crossings.size < 2:
+        raise MeasureError("no whole cycle after t_start")
+    amplitudes = []
+    for begin, end in zip(crossings[:-1], crossings[1:]):
+        inside = signal[(time >= begin) & (time <= end)]
+        amplitudes.append(0.5 * (inside.max() - inside.min()) if inside.size else 0.0)
+    return crossings[1:], np.array(amplitudes)
+
+
+def start_time(time, signal, t_enable, tol):
+    """Seconds from t_enable until the cycle amplitude stays within tol of its last cycle's."""
+    ends, amplitudes = cycle_amplitudes(time, signal, t_enable)
+    if ends.size < 3:
+        raise MeasureError(f"{ends.size} whole cycles after enable, too few for an envelope")
+    settled = settle_time(ends, amplitudes, amplitudes[-1], tol, ends[0])
+    return ends[0] - t_enable + settled
+
+
 # LOOP STABILITY
 
 def phase_margin(freq, loop_gain):

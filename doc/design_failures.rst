@@ -152,3 +152,28 @@ Top trim code short at ss
 -------------------------
 
 With sections 2 and 3 extracted, f0 at a given code came out about 1 % lower at tt than with section1 alone drawn (untrimmed 4.2818 against 4.3255 MHz), and code 31 at ss reaches only 4.1405 MHz. In the clean-clone run of commit cd9a3d3, 4 of the 16 ss samples stay at code 31 below 4.092 MHz (lowest 4.0627 MHz). The trim's range had been centred on a filter whose sections 2 and 3 were schematics with estimated wiring; the shares of the changed netlists and of the reset capacitor counts in the shift were not separated. Every row is met. No fix is made yet: re-centring the range by the trim's base and step is a redesign of the trim, and the item stands in the pending file.
+
+Replica bias through a PMOS pass device
+---------------------------------------
+
+The replica first took vbp through a PMOS pass device. vbp sits near 0.67 V, where a PMOS with its body at vdd barely conducts, so the replica's copy settled 46 mV high on leakage and the units' loads starved the nodes to 0.93 V against vcm at 1.11 V. Both bias lines now pass through NMOS devices.
+
+Resistor-loaded preamplifier at the trim's extremes
+---------------------------------------------------
+
+The replica's limiter preamplifier first had poly loads with a shared common-mode resistor. The tail follows the trim code and the temperature, and its current moved about sixfold from ss -20 C code 0 to 85 C code 31, so the first stage's output fell to 0.3 V at 85 C 1.62 V code 31 and the stage saturated. The loads are now lvt PMOS diodes with cross-coupled copies, whose output sits one VSG under vdd at every code.
+
+Kit model bin at L=20
+---------------------
+
+The limiter tail was an nfet W=0.42 L=20. At ss ngspice stopped with "Pclm is not positive" during its parameter check, as the start-up pull-ups of the bias once did. The tail is two W=0.42 L=10 devices in series.
+
+Replica supply current after enable falls
+-----------------------------------------
+
+With the nodes left floating, the CMFB lines rose as 1/t on the amplifiers' diodes and the units' vcmfb loads mirrored about 100 nA into the nodes 2 us after enable fell. Parking the CMFB lines at vdd and holding the nodes at vdd through the loads left 7.8 nA at ff 85 C, because every unit tail then stood off the whole supply. The nodes are now held at vss with every load off, which leaves 2.7 nA at ff 85 C 1.98 V in DC and a 1/t tail of about 170 nA us from the parked lines. The minimum-length output inverters of the comparator leaked 16 nA at 85 C on their own and are now L=0.5.
+
+Replica start in mismatch
+-------------------------
+
+In 2 of 4 tt mismatch draws of the schematic the replica did not start. The first preamplifier stage's output offset, from its input pair and from its loads' mismatch times the cross-coupled gain, reached 110 mV against a limiter range of about 70 mV, so the limiter sat at one side with no gain. A one-stage variant with an AC-coupled input and a larger input pair still failed 3 of 8 draws (offsets of 77 to 153 mV at its output) and pulled the frequency by -0.18 %. This stays open, listed in the pending file, for a redesign that keeps the preamplifier's offset out of the limiter.

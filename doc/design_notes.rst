@@ -151,6 +151,58 @@ Section1 measures 403 by 272 um. The drawn wiring added about 0.6 pF to node 1, 
 
 With the extracted section1 and the earlier reference chain the row f0 itself missed, by 0.02 % at ff -20 C 1.62 V (3.8866 MHz). Attempts 4 to 6 below redesigned that chain.
 
+Replica resonator of the trim search
+------------------------------------
+
+The on-chip trim search counts a replica of section1's complex pole against the receiver's 16.368 MHz reference. The replica (``cells/replica.spice``, drawn by ``layout/replica.tcl``) is one I/Q node pair of section1's kind: 13 cross units from Q into I and 13 from I into Q, section1's C1 array on each node (22 floating and 10 grounded 10 um squares a side) and a CMFB amplifier on each node, all on the filter's vbn, vbp and vcm. A complex resonator rings at G_x/C whatever its real loss, so the termination of node 1 is replaced by a negative conductance that sustains the oscillation. The comparator (``cells/comparator.spice``) turns the replica's amplified I signal into a CMOS clock for the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vbn, vbp, vcm
+     - input
+     - the filter's unit bias lines and common-mode reference
+   * - enable
+     - input
+     - replica, limiter and comparator on; low, the replica draws leakage only
+   * - sustain
+     - input
+     - the limiter and the loss-cancelling pairs on; tied to enable in use, held low to read the resonance by AC
+   * - i_p, i_n, q_p, q_n
+     - analog
+     - the two nodes
+   * - osc_p, osc_n
+     - output
+     - the preamplified I signal, to the comparator
+   * - clock (comparator)
+     - output
+     - one rising edge a replica cycle, low while disabled
+
+The replica nodes carry node 1's drain load: 12 units a node with every gate at its rail but their outputs on the node stand in for the 25 drains of node 1 against the replica's 13. The 8 further unit inputs that node 1 carries are not copied, because an off input pair has the overlap capacitance only and a biased one would cost 45 uA a node. The first stage of the limiter hangs the gate area of its input pair on the I node instead.
+
+Negative conductance. A unit wired onto its own node limits at the amplitude where the cross units compress, so the limiter has gain in front of it. Two preamplifier stages of gain near 8 drive an NMOS pair that steers a tail of about 20 nA between the two sides of the I node, and the loop limits hard at a few mV. Each stage is loaded by an lvt PMOS diode with a cross-coupled copy of 0.65 its width, so the gain is a width ratio and the output sits one lvt VSG under vdd at every code and temperature. Resistor loads (attempt 3) saw their drop move sixfold with the tail current over codes and corners, which saturated the first stage at ff 85 C 1.62 V code 31. The stages' poles lag the injected current by about 5 degrees, which acts as added capacitance. A small pair on the Q node adds 8 % of Q into the first stage and leads it back, because Q lags I by exactly 90 degrees at the resonance. Both the poles and the resonance scale with the bias current, so the lag moves little with the code. A cross-coupled pair straight on each node cancels about 40 % of the node's loss with no lag, so the limiter supplies only the rest. With the limiter on the I node only, the loss difference between the nodes pulls the frequency by its square, about 1e-5.
+
+Amplitude and compression. The settled amplitude is 2 to 25 mV differential peak over codes and corners, more than the 6 mV a side of the plan at the top codes. The measured pull stays inside its budget there (row replica_pull), because the unit's IM3 figure of -48 dBc is taken at 25 mV a side and overstates the single-tone compression at these amplitudes.
+
+Start and switching. A 8 by 8 um MIM square from sustain to i_p kicks the I node when the replica is enabled, so the oscillation grows from a known step and not from noise, which a transient does not have. While disabled, vbnr is parked at vss, vbpr and the CMFB lines at vdd, and small devices hold the four nodes at vss, so every tail and load is off. Held at vdd through the loads instead, the nodes gave the NMOS tails their whole supply and 7.8 nA of leakage at ff 85 C. Every switch sits in the bias or parks a line, and none sits between a unit and its node. The node park devices add 2 fF of junction to each node.
+
+k. k is the replica's resonance over the filter's f0 at the same code at 27 C and 1.8 V, read by the irr bench in the same ngspice run and mismatch draw as the filter's trim. With the ladder and the replica drawn and extracted it is 1.01530 at tt (code 11), 1.01471 at ss (code 30) and 1.01610 at ff (code 1), from ``signoff sim signoff/bakshift.toml irr --samples 0`` on the cells of this change. The design value 1.01530 is written once, in ``rtl/replica_k.svh``, where the logic and the benches read it. The replica's node nets carry 989 to 1002 fF of extracted wiring against 989 to 992 fF on node 1, so the parasitics that do not follow the MIM corner are nearly the same share of both, and the corner spread of -0.06 to +0.08 % needed no extra metal plate (``layout/replica.tcl`` keeps one at zero area). What is left comes from the filter's other nodes and its 1 pF output load, which the replica cannot see, from the 8 unit inputs that the replica does not copy, and from mismatch between the replica's units and node 1's, which row k_spread judges over 16 samples a corner. With the schematic replica and the extracted ladder k was 1.124 at tt and moved by -1.2 % (ss) and +1.5 % (ff), which is the size of the wiring term.
+
+Power. The replica and its comparator draw about 225 uA at tt code 13 (development runs), against about 1.15 mA for the filter. The 26 cross units take 174 uA and the two CMFB amplifiers 40 uA, so the preamplifier, the limiter and the comparator had about 16 uA left under the 20 % of row replica_power. The comparator's output inverters are L=0.5, because minimum-length inverters leaked 16 nA at 85 C once disabled.
+
+Attempts on the replica's negative conductance, judged by development runs of ``benches/replica.py`` on the schematic (the ngspice run of the bench's own classes at the named corner, temperature, supply and code), and for mismatch by ``signoff sim signoff/bakshift.toml replica_start --corner tt --schematic --samples 8 --at code=13 --at temp=27 --at vdd=1.8``:
+
+1. A PMOS preamplifier with resistor loads to vss and a PMOS limiter. It cannot be biased: the nodes sit at vcm, 1.11 V, and the kit's PMOS needs about 1.1 V of VSG, so the input pair's source would sit above vdd.
+2. One NMOS stage with 100 kOhm loads to vdd (gain about 9) and a limiter tail of 0.42/8: pull -0.23 %, 20 mV, start 19 us at tt code 13.
+3. The loss-cancelling pairs, then two resistor-loaded stages with the Q lead: pull -0.06 % at tt and -0.09 % at ss-like -20 C 1.62 V, start 8 us, but the stages' drop moved sixfold with the tail current, and the first stage saturated at 85 C 1.62 V code 31.
+4. The diode and cross-coupled loads of today, with the lead at 8 % and nodes parked at vss: pull -0.064 % (tt code 0), +0.025 % (tt 31), -0.030 % (ss 0), -0.049 % (ff 0), -0.031 % (ff 31), off current 2.3 to 5.1 nA. Kept. In 2 of 4 tt mismatch draws the replica did not start.
+5. For the mismatch, one stage with a large input pair, its input AC-coupled through 30 by 30 um squares whose bottom plates sit on the node, and the same loads: pull -0.17 to -0.18 % at tt codes 0 and 13 and ff code 31, no oscillation at ss code 0, and still 3 of 8 tt draws without a start. The preamplifier's output offset reached 77 to 153 mV, mostly the load devices' mismatch times the cross-coupled gain of 4.5, against a limiter range of about 70 mV. Not kept.
+
+The replica therefore meets its rows at every corner without mismatch, but it does not start in every mismatch draw. That is listed in the pending file. The redesign takes the negative conductance off the preamplifier's DC path: either a slow amplitude loop around a lag-free cross-coupled pair on the node, whose detector's offset only moves the amplitude, or an offset-free coupling between the preamplifier and the limiter.
+
 Benches
 -------
 

@@ -462,7 +462,7 @@ The drawn filter was read as a design review (G1 to G4), one fresh review worked
 Review of the plan beyond the specification
 -------------------------------------------
 
-A fresh review read the plan's part beyond the specification (the first release, the drawn ladder and the on-chip trim search) against the specification and the runs of the time, by arithmetic on their figures and the kit's model cards. Its findings H1 to H5 and the fix taken in the plan are below. H1 belongs to the first release and H2 to the drawn ladder, and both are built. H3 to H5 belong to the trim search, which is not built yet. The rows K1 to K3 and K8 were found while H1 was built, and K4 to K7 by a fresh review of the built change (the lvt pair, the wider tails, the replica drop and the redrawn unit), which read the cells, the layout script and the headroom bench and made three single-corner runs of its own. That review also found K3, before the narrow fingers.
+A fresh review read the plan's part beyond the specification (the first release, the drawn ladder and the on-chip trim search) against the specification and the runs of the time, by arithmetic on their figures and the kit's model cards. Its findings H1 to H5 and the fix taken in the plan are below. H1 belongs to the first release and H2 to the drawn ladder, and both are built. H3 to H5 belong to the trim search, whose analog part (the replica resonator and its comparator) is built and whose logic is not. The rows K1 to K3 and K8 were found while H1 was built, and K4 to K7 by a fresh review of the built change (the lvt pair, the wider tails, the replica drop and the redrawn unit), which read the cells, the layout script and the headroom bench and made three single-corner runs of its own. That review also found K3, before the narrow fingers.
 
 .. list-table::
    :header-rows: 1
@@ -490,20 +490,20 @@ A fresh review read the plan's part beyond the specification (the first release,
      - The searched code can flip to the other neighbour near a midpoint, so the sum of the target errors (k, count, load, compression) far exceeds the landing rule.
      - major
      - The target error budgeted as a sum: k within 0.25 %, final count 0.1 %, compression 0.1 % at about 6 mV a side, the target at 1 pF, and search-mode rows at 0.5 and 1.5 pF.
-     - search-mode rows at both load ends; k at every corner and sample
-     - Not built yet.
+     - row k_spread (k at the trimmed code in every irr sample, 16 a corner at tt, ss and ff) and row replica_pull (codes 0 and 31 at every corner), both on the extracted replica and ladder; the search-mode rows at both load ends
+     - The analog terms are built. k's design value is 1.01530, read at tt (``rtl/replica_k.svh``), with -0.06 % at ss and +0.08 % at ff before mismatch (``doc/design_notes.rst``). The figures of k_spread and replica_pull are those of the clean-clone run named in the README. The count term and the landing with the searched code belong to the search logic and the search-mode run, not built yet (pending file).
    * - H4
      - The whole circuit in search mode with windows of reference cycles needs about 44 CPU minutes a corner.
      - major
      - Reciprocal counting, short counts for the bisection and longer ones for the final comparison, at most 250 us in all.
-     - the search-mode run at each corner, with its CPU time recorded
-     - Not built yet.
+     - the replica's benches (replica, replica_start, replica_power) and the irr bench with the replica, with their CPU time in the clean-clone run; the search-mode run at each corner
+     - The replica's part is built and its CPU time is in the README's table of the clean-clone run. The search-mode run is not built yet (pending file).
    * - H5
      - A search at power-up at one temperature end, then run at the other, adds the whole drift span to the landing error.
      - major
      - The trim rule stays the search at 27 C and 1.8 V with the code held, and the field use is stated with its measured range.
-     - search-mode f0 rows with the code held; a field record at the ends
-     - Not built yet.
+     - search-mode f0 rows with the code held; a field record at the ends; the replica's own resonance after its own trim, held at each corner's supply and temperature (row pole of ``signoff/replica.toml``)
+     - The replica row is built and met in the clean-clone run. The search-mode rows and the field record need the search logic and are not built yet (pending file).
    * - K1
      - The headroom bench counted only nfet_01v8 and pfet_01v8, so every lvt device of the reference and the trim was missing from its table, and the P2 figures of the self-biased cascodes came from the small deck alone.
      - major

@@ -130,7 +130,9 @@ set unit_spans {
 set unit_risers {inp -4.0 inn 4.0 outp 0.75 outn -0.75 vcmfb 0.0}
 set supply_risers {vss -5.5 vss 5.5 vdd -5.5 vdd 5.5} ;# vss below the wells, vdd in them
 
-proc gm_cell {name dummy} {
+# A tied unit keeps its devices and inner nets but takes the ports named in tied from the rail given, with
+# no track or riser of their own. Bias tracks still cross it, so the row's lines stay whole.
+proc gm_cell {name dummy {tied {}}} {
     global unit_tracks unit_spans unit_risers supply_risers unit_height
     load $name -silent
 
@@ -163,6 +165,8 @@ proc gm_cell {name dummy} {
         set device [set $device]
         if {$dummy} {
             set net [expr {[dict get $device kind] eq "p" ? "vdd" : "vss"}]
+        } elseif {[dict exists $tied $net]} {
+            set net [dict get $tied $net]
         }
         if {$net in {vdd vss} && $pin in {left right} && [dict get $device kind] ne "r"} {
             tie $device $pin
@@ -173,7 +177,7 @@ proc gm_cell {name dummy} {
     # TRACKS
     foreach {channel tracks} $unit_tracks {
         foreach {net y} $tracks {
-            if {!$dummy || $net in {vdd vss vbn vbp}} {
+            if {$net in {vdd vss vbn vbp} || (!$dummy && ![dict exists $tied $net])} {
                 hwire metal3 $y {*}[dict get $unit_spans $net] 0.4
             }
         }
@@ -194,6 +198,9 @@ proc gm_cell {name dummy} {
     }
     if {!$dummy} {
         foreach {net x} $unit_risers {
+            if {[dict exists $tied $net]} {
+                continue
+            }
             set lowest $unit_height
             foreach {channel tracks} $unit_tracks {
                 if {[dict exists $tracks $net]} {
@@ -433,6 +440,47 @@ proc ladder {section} {
     return [list $units $squares]
 }
 
+# SCHEMATIC SIZES
+# Instances of a subcircuit by name, each a dict with its nets, model and parameters (w, l, ...), for a
+# drawing that takes its sizes from the schematic
+proc subckt_devices {file cell} {
+    set handle [open $file]
+    set text [regsub -all {\n\+} [read $handle] " "]
+    close $handle
+    set devices {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} [regsub {[;$].*} [string tolower $line] ""]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match x* [lindex $words 0]]} {
+            set nets {}
+            set device {}
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                    dict set device $key $value
+                } else {
+                    lappend nets $word
+                }
+            }
+            dict set device model [lindex $nets end]
+            dict set device nets [lrange $nets 0 end-1]
+            dict set devices [lindex $words 0] $device
+        }
+    }
+    if {$devices eq {}} {
+        error "$file has no instances in subcircuit $cell"
+    }
+    return $devices
+}
+
+# Instances whose names match a glob pattern
+proc count_devices {devices pattern} {
+    return [llength [dict keys $devices $pattern]]
+}
+
 # I and Q units of a group, alternating, for count units a path
 proc interleaved {group count} {
     set kinds {}
@@ -457,6 +505,31 @@ proc centred {units outer middle} {
         set right [concat [interleaved $group [expr {$count / 2}]] $right]
     }
     return [concat $left [interleaved $middle [dict get $units $middle]] $right]
+}
+
+# A row of several groups, {group count ...} units a path, that reads the same by group from both ends, so
+# the mirror image of every unit is its twin of the same group. The groups alternate from the ends inwards,
+# and the group left with an odd count takes the middle; two odd counts are refused.
+proc alternated {units} {
+    set ends {}
+    set left $units
+    while {[llength [dict filter $left script {group count} {expr {$count >= 2}}]]} {
+        dict for {group count} $left {
+            if {$count >= 2} {
+                lappend ends $group
+                dict set left $group [expr {$count - 2}]
+            }
+        }
+    }
+    set middle [dict keys [dict filter $left value 1]]
+    if {[llength $middle] > 1} {
+        error "groups $middle have odd counts, and only one can take the middle of the row"
+    }
+    set kinds {}
+    foreach group [concat $ends $middle [lreverse $ends]] {
+        lappend kinds {*}[interleaved $group 1]
+    }
+    return $kinds
 }
 
 # SECTION WIRING
@@ -502,8 +575,9 @@ proc buses {channel base reach} {
 
 # Interleaved I and Q units in a row of slots, with dummies filling both ends. Every port riser crosses the
 # whole channel, whichever bus it takes, so I and Q wires see the same crossings. unit_nets gives each kind's
-# input pair, output pair and vcmfb nets.
-proc unit_row {slots kinds y channel base reach} {
+# input pair, output pair and vcmfb nets, with a dash for a port that has no riser. cells names the cell of
+# a kind that is not gm_cell.
+proc unit_row {slots kinds y channel base reach {cells {}}} {
     global unit_pitch unit_height unit_risers unit_nets unit_tracks
     # the same number of dummies at both ends, and at least one
     set spare [expr {$slots - [llength $kinds]}]
@@ -520,8 +594,12 @@ proc unit_row {slots kinds y channel base reach} {
             getcell gm_dummy child 0 0 parent [um $x] [um $y]
             continue
         }
-        getcell gm_cell child 0 0 parent [um $x] [um $y]
+        set cell [expr {[dict exists $cells $kind] ? [dict get $cells $kind] : "gm_cell"}]
+        getcell $cell child 0 0 parent [um $x] [um $y]
         foreach {port offset} $unit_risers net [dict get $unit_nets $kind] {
+            if {$net eq "-"} {
+                continue
+            }
             via via3 [expr {$x + $offset}] [lindex [bus_y $channel $base $net] 0]
             vwire metal4 [expr {$x + $offset}] [expr {$y + $unit_height - 0.2}] $top 0.4
         }
@@ -592,8 +670,9 @@ proc cap_arrays {node reach height channel base} {
 }
 
 # The two CMFB amplifiers at +-reach, the Q one mirrored, with their ports on the channel above them and
-# the amplifier output labelled on its own riser for the level above to join to the units' vcmfb line
-proc cmfb_amplifiers {node reach channel base} {
+# the amplifier output labelled on its own riser for the level above to join to the units' vcmfb line.
+# Given an output bus (cmfb_load), the output riser goes to that bus of its path instead.
+proc cmfb_amplifiers {node reach channel base {output ""}} {
     global cmfb_risers cmfb_height
     foreach side {-1 1} path {i q} orientation {{} h} {
         set origin [expr {$side * $reach}]
@@ -606,7 +685,9 @@ proc cmfb_amplifiers {node reach channel base} {
             }
             set net [dict get $nets [string range $port 5 end]]
             set x [expr {$origin - $side * $offset}]
-            if {$net eq "cmfb${path}_amp"} {
+            if {$net eq "cmfb${path}_amp" && $output ne ""} {
+                set net [path_net $output $path]
+            } elseif {$net eq "cmfb${path}_amp"} {
                 vwire metal4 $x [expr {$cmfb_height - 0.2}] [expr {$cmfb_height + 2.0}] 0.4
                 tag $net metal4 $x [expr {$cmfb_height + 1.0}]
                 continue
@@ -634,6 +715,187 @@ proc supply_labels {channel base x trunks row} {
         tag $net metal3 [expr {-$x}] [lindex [bus_y $channel $base $net] 0]
     }
     tag vbp metal4 [expr {-[dict get $trunks vbp]}] [expr {$row + [dict get $unit_tracks over_loads vbp]}]
+}
+
+# SMALL DEVICES
+# Blocks of single devices drawn from the schematic by instance name, on channels of met3 tracks and met4
+# risers that join a net's tracks. names maps a schematic net to its drawn name. Each track runs only over
+# the straps and risers it meets, which are noted by its y as they are drawn, so the tracks come last.
+set reached {}
+
+proc track {channel base net} {
+    set ys [bus_y $channel $base $net]
+    if {$ys eq {}} {
+        error "no track for $net in the channel {$channel}"
+    }
+    return [lindex $ys 0]
+}
+
+proc reach {y x} {
+    global reached
+    dict lappend reached [format %.3f $y] $x
+}
+
+# The nets in whole run from x0 to x1, so that twins of the I and Q paths keep the same length.
+proc tracks {channel base x0 x1 whole} {
+    global reached
+    foreach net $channel {
+        set key [format %.3f $base]
+        if {$net in $whole} {
+            hwire metal3 $base $x0 $x1 0.4
+        } elseif {$net ne "-"} {
+            if {![dict exists $reached $key]} {
+                error "the track of $net at $base um meets nothing"
+            }
+            set xs [dict get $reached $key]
+            hwire metal3 $base [expr {[tcl::mathfunc::min {*}$xs] - 0.6}] [expr {[tcl::mathfunc::max {*}$xs] + 0.6}] 0.4
+        }
+        set base [expr {$base + 0.8}]
+    }
+}
+
+proc channel_top {channel base} {
+    return [expr {$base + 0.8 * ([llength $channel] - 1)}]
+}
+
+# A row's margin beyond half the gate length, spacing to the next device and height of the centre above
+# the row's base, by kind, as the CMFB amplifier's rows have them
+proc row_rules {kind} {
+    return [expr {$kind eq "n" ? {0.925 0.6 0.84} : {0.98 0.4 0.92}}]
+}
+
+proc drawn_nets {device names} {
+    return [lmap net [dict get $device nets] {expr {[dict exists $names $net] ? [dict get $names $net] : $net}}]
+}
+
+# MOS devices of one kind from x rightwards with their bottoms on base, sources and drains strapped down to
+# the channel below and gates up to the channel above. A source on the bulk's net is tied to the guard ring,
+# and any other bulk strapped down to its own track. A PMOS row gets one well. Returns each device's x by
+# instance, and the x after the row as end.
+proc device_row {devices names instances x base below above} {
+    set start $x
+    set widest 0.0
+    set kinds {}
+    set placed {}
+    foreach instance $instances {
+        set device [dict get $devices $instance]
+        lassign [drawn_nets $device $names] drain gate source bulk
+        if {![regexp {__([np])fet_01v8(_lvt)?$} [dict get $device model] -> kind flavour]} {
+            error "$instance is a [dict get $device model], not a MOS device that the row can draw"
+        }
+        lappend kinds $kind
+        set w [dict get $device w]
+        set l [dict get $device l]
+        set widest [expr {max($widest, $w)}]
+        lassign [row_rules $kind] margin space offset
+        set half [expr {$l / 2.0 + $margin}]
+        set x [expr {$x + $half}]
+        set mos [mos $kind $w $l $x [expr {$base + $w / 2.0 + $offset}] $flavour]
+        dict set placed $instance $x
+        set y [track {*}$above $gate]
+        hook $mos gate $y
+        reach $y $x
+        foreach pin {left right} net [list $source $drain] {
+            if {$net eq $bulk} {
+                tie $mos $pin
+            }
+            set y [track {*}$below $net]
+            hook $mos $pin $y
+            reach $y [dict get $mos $pin]
+        }
+        if {$source ne $bulk} {
+            # Below L=0.8 the bulk strap moves outside the source, as in the CMFB amplifier.
+            set shift [expr {$l < 0.8 ? -($l / 2.0 + 0.7) : 0.0}]
+            set y [track {*}$below $bulk]
+            hook $mos bulk $y $shift
+            reach $y [expr {$x + $shift}]
+        }
+        set x [expr {$x + $half + $space}]
+    }
+    if {[llength [lsort -unique $kinds]] > 1} {
+        error "the row $instances mixes NMOS and PMOS"
+    }
+    if {$kind eq "p"} {
+        rect nwell [expr {$start - 1.0}] $base [expr {$x - 0.4}] [expr {$base + $widest + 1.84}]
+    }
+    dict set placed end $x
+    return $placed
+}
+
+# Width that device_row gives a row, from its first device's edge to its last's
+proc row_width {devices instances} {
+    set width 0.0
+    foreach instance $instances {
+        set device [dict get $devices $instance]
+        lassign [row_rules [expr {[string match *pfet* [dict get $device model]] ? "p" : "n"}]] margin space
+        set width [expr {$width + [dict get $device l] + 2.0 * $margin + $space}]
+    }
+    return [expr {$width - $space}]
+}
+
+# Top of a row's tallest device, with its gate contact
+proc row_top {devices instances base} {
+    set top $base
+    foreach instance $instances {
+        set device [dict get $devices $instance]
+        set offset [lindex [row_rules [expr {[string match *pfet* [dict get $device model]] ? "p" : "n"}]] 2]
+        set top [expr {max($top, $base + [dict get $device w] + 2.0 * $offset + 0.45)}]
+    }
+    return $top
+}
+
+# A MIM capacitor by instance name above a track at below, with the top plate's met4 at the returned top
+# and the bottom plate's strip at bottom, both x, and its right edge at right. Its met3 keeps 1.2 um from
+# other met3 (capm.2b), so the next track above may sit at above.
+proc mim {devices instance x below} {
+    set device [dict get $devices $instance]
+    set w [dict get $device w]
+    set l [dict get $device l]
+    set centre [expr {$below + 1.6 + $l / 2.0}]
+    place [list cap_mim_m3_1 w $w l $l] $x $centre
+    return [dict create top [expr {$x - 1.0}] bottom [expr {$x + $w / 2.0 + 0.67}] right [expr {$x + $w / 2.0 + 0.93}] \
+        centre $centre above [expr {$centre + $l / 2.0 + 1.6}]]
+}
+
+# Met4 risers {net x ...}, each joining its net's tracks in every channel listed {channel base ...}
+proc joins {nets channels} {
+    foreach {net x} $nets {
+        set ys {}
+        foreach {channel base} $channels {
+            lappend ys {*}[bus_y $channel $base $net]
+        }
+        if {[llength $ys] < 2} {
+            error "the riser of $net at $x meets [llength $ys] track"
+        }
+        vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+        foreach y $ys {
+            via via3 $x $y
+            reach $y $x
+        }
+    }
+}
+
+# TRIM PLATES
+# A met1 plate over field below each capacitor array adds wiring capacitance to substrate on one node net
+# and nothing else. Each hangs from the array's met2 bus of its net, n above p, and grows downwards. The
+# two plates keep 4 um apart, where 1 um coupled them by about 4 fF at 500 um2.
+proc trim_plates {reach area} {
+    global cap_buses
+    if {$area <= 0.0} {
+        return
+    }
+    set width [expr {min(90.0, $area)}] ;# 1 um tall up to 90 um2
+    set height [expr {$area / $width}]
+    foreach side {-1 1} {
+        set top -1.0
+        foreach bus {n p} {
+            set x [expr {$side * $reach - $side * [dict get $cap_buses $bus]}]
+            vwire metal2 $x $top 6.4 0.4
+            via via1 $x [expr {$top - 0.2}]
+            rect metal1 [expr {$x + $side * 0.2}] $top [expr {$x - $side * ($width - 0.2)}] [expr {$top - $height}]
+            set top [expr {$top - $height - 4.0}]
+        }
+    }
 }
 
 proc write_section {name} {

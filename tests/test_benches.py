@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import filter as bench  # noqa: E402
 import headroom  # noqa: E402
+import replica  # noqa: E402
 import section_pole  # noqa: E402
 
 F_IF = bench.F_IF
@@ -309,3 +310,45 @@ def test_trim_search_survives_a_flat_stretch():
     fake = FakeFilter(law)
     assert fake.trim()[0] == 20
     assert len(fake.simulated) <= 10
+
+
+# REPLICA
+
+def test_design_k_reads_the_one_definition(tmp_path):
+    path = tmp_path / "k.svh"
+    path.write_text("// note\n`define REPLICA_K 1.17250\n")
+    assert replica.design_k(path) == 1.1725
+
+
+def test_design_k_refuses_a_missing_file(tmp_path):
+    with pytest.raises(bench.BenchError):
+        replica.design_k(tmp_path / "none.svh")
+
+
+def test_design_k_refuses_two_definitions_or_none(tmp_path):
+    path = tmp_path / "k.svh"
+    path.write_text("`define REPLICA_K 1.1\n`define REPLICA_K 1.2\n")
+    with pytest.raises(bench.BenchError):
+        replica.design_k(path)
+    path.write_text("`define REPLICA_K one\n")
+    with pytest.raises(bench.BenchError):
+        replica.design_k(path)
+
+
+def test_project_defines_k_once():
+    assert 0.8 < replica.design_k() < 1.5
+
+
+def test_replica_injection_selects_the_positive_resonance():
+    # Q lags I by 90 degrees, the sequence of the filter's wanted input
+    phases = dict(replica.INJECTION)
+    assert phases["i_p"] - phases["q_p"] == 90 and phases["i_n"] - phases["q_n"] == 90
+
+
+def test_replica_pole_window_is_k_times_the_f0_window():
+    import tomllib
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "replica.toml").read_text())
+    row = next(spec for spec in config["spec"] if spec["name"] == "pole")
+    k = replica.design_k()
+    assert row["min"] == pytest.approx(k * 3.8874, abs=1e-4)
+    assert row["max"] == pytest.approx(k * 4.2966, abs=1e-4)

@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import (MeasureError, NotSettled, relative_change_pct, f0_bw, peak_frequency, im3_dbc, image_rejection_db,
                      integrated_noise, phase_margin, read_table, settle_time,
-                     tian_loop_gain, tone_amplitudes, worst)
+                     tian_loop_gain, tone_amplitudes, worst, rising_crossings, oscillation_frequency,
+                     cycle_amplitudes, start_time, trapezoidal_correction)
 
 F_CENTRE = 4.092e6
 BANDWIDTH = 2.518e6
@@ -442,3 +443,109 @@ def test_relative_change_is_against_the_reference_not_the_value():
 def test_relative_change_refuses_a_bad_input(value, reference):
     with pytest.raises(MeasureError):
         relative_change_pct(value, reference)
+
+
+# OSCILLATION
+
+F_OSC = 4.7e6
+
+
+def test_rising_crossings_of_a_sine_fall_on_whole_periods():
+    time = ragged_time(3e-6, 1e-9, 7)
+    crossings = rising_crossings(time, np.sin(2 * np.pi * F_OSC * time), 0.1e-6)
+    periods = crossings * F_OSC
+    assert np.allclose(periods, np.round(periods), atol=2e-3)
+    assert crossings[0] == pytest.approx(1 / F_OSC, rel=2e-3)
+
+
+def test_rising_crossings_skip_falling_ones():
+    # a cosine rises through zero at three quarters of a period, not at a quarter
+    time = ragged_time(2e-6, 1e-9, 8)
+    crossings = rising_crossings(time, np.cos(2 * np.pi * F_OSC * time), 0.0)
+    assert crossings[0] * F_OSC == pytest.approx(0.75, abs=2e-3)
+
+
+def test_oscillation_frequency_of_a_growing_sine():
+    time = ragged_time(6e-6, 1e-9, 9)
+    signal = (1 + time / 2e-6) * np.sin(2 * np.pi * F_OSC * time + 0.4)
+    assert oscillation_frequency(time, signal, 1e-6) == pytest.approx(F_OSC, rel=2e-5)
+
+
+def test_oscillation_frequency_needs_enough_cycles():
+    time = ragged_time(1e-6, 1e-9, 10)
+    with pytest.raises(MeasureError):
+        oscillation_frequency(time, np.sin(2 * np.pi * F_OSC * time), 0.0)
+
+
+def test_oscillation_frequency_refuses_a_garbled_signal():
+    time = ragged_time(4e-6, 1e-9, 11)
+    signal = np.sin(2 * np.pi * F_OSC * time)
+    signal[100] = np.nan
+    with pytest.raises(MeasureError):
+        oscillation_frequency(time, signal, 0.0)
+    with pytest.raises(MeasureError):
+        oscillation_frequency(time, None, 0.0)
+
+
+def test_cycle_amplitudes_follow_the_envelope():
+    time = ragged_time(4e-6, 0.5e-9, 12)
+    envelope = 0.01 * (1 + time / 1e-6)
+    ends, amplitudes = cycle_amplitudes(time, envelope * np.sin(2 * np.pi * F_OSC * time), 0.0)
+    # within a cycle the envelope grows by a quarter period's worth between the peaks and the cycle's end
+    assert np.allclose(amplitudes, 0.01 * (1 + (ends - 0.5 / F_OSC) / 1e-6), rtol=0.05)
+
+
+def test_start_time_of_a_first_order_envelope():
+    tau, enable = 1.5e-6, 0.5e-6
+    time = ragged_time(20e-6, 1e-9, 13)
+    envelope = np.where(time < enable, 0.001, 0.01 * (1 - 0.8 * np.exp(-(time - enable) / tau)))
+    signal = envelope * np.sin(2 * np.pi * F_OSC * time)
+    expected = tau * math.log(0.8 / 0.05)
+    assert start_time(time, signal, enable, 0.05) == pytest.approx(expected, abs=2 / F_OSC)
+
+
+def test_start_time_takes_the_last_excursion():
+    # a dip late in the run sets the start, whichever of the two excursions is larger
+    enable = 0.2e-6
+    time = ragged_time(16e-6, 1e-9, 14)
+    for early, late in ((0.5, 0.2), (0.2, 0.5)):
+        envelope = np.full_like(time, 0.01)
+        envelope[(time > 2e-6) & (time < 3e-6)] *= early
+        envelope[(time > 8e-6) & (time < 9e-6)] *= late
+        result = start_time(time, envelope * np.sin(2 * np.pi * F_OSC * time), enable, 0.05)
+        assert 8.8e-6 < result < 9.2e-6
+
+
+def trapezoidal_ring(f_true, steps):
+    """A lossless oscillator y' = j omega y integrated by the trapezoidal rule on the given steps."""
+    omega = 2 * np.pi * f_true
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    turn = np.concatenate(([1.0], (1 + 0.5j * omega * steps) / (1 - 0.5j * omega * steps)))
+    return time, np.real(np.cumprod(turn))
+
+
+def test_trapezoidal_correction_of_a_constant_step():
+    # 2 ns at 8 MHz rings 0.13 % slow, and the correction takes the known tan back exactly
+    f_num, h = 8e6, 2e-9
+    time = np.arange(0, 5e-6, h)
+    expected = np.tan(np.pi * f_num * h) / (np.pi * h)
+    assert trapezoidal_correction(f_num, time, 1e-6) == pytest.approx(expected, rel=1e-9)
+    assert expected / f_num - 1 == pytest.approx((2 * np.pi * f_num * h) ** 2 / 12, rel=0.01)
+
+
+def test_trapezoidal_correction_of_a_simulated_ring_on_ragged_steps():
+    f_true = 6.5e6
+    rng = np.random.default_rng(21)
+    steps = 2.5e-9 * rng.uniform(0.6, 1.0, 6000)
+    time, signal = trapezoidal_ring(f_true, steps)
+    simulated = oscillation_frequency(time, signal, 2e-6)
+    assert simulated / f_true - 1 < -5e-4                      # the ring is measurably slow
+    corrected = trapezoidal_correction(simulated, time, 2e-6)
+    assert corrected == pytest.approx(f_true, rel=2e-5)
+
+
+def test_trapezoidal_correction_refuses_unresolved_steps():
+    with pytest.raises(MeasureError):
+        trapezoidal_correction(8e6, np.arange(0, 2e-6, 70e-9), 0.0)
+    with pytest.raises(MeasureError):
+        trapezoidal_correction(8e6, [0.0, 1e-9, np.nan], 0.0)

@@ -12,7 +12,15 @@ Bakshift is a third-order Butterworth complex (polyphase) Gm-C bandpass filter f
             +-----------+             |  2 x cmfb        2 x cmfb        2 x cmfb    |
  iin, qin ------------------------------> G_in         I/Q cross-coupling per node   |
                                       +----------------------------------------------+
+                 | vbn, vbp, vcm
+                 v
+            +------------------------------+  osc   +------------+
+  enable -->|  replica: node 1's I/Q pair, |------->| comparator |--> clock (to the trim search)
+            |  13u + 13u cross, C1, limiter|        +------------+
+            +------------------------------+
 ```
+
+The replica resonator and its comparator are the analog part of the on-chip trim search: the replica oscillates at k times the filter's f0 at the same code, with k = 1.0153 (`rtl/replica_k.svh`), and the search logic that will count it against the 16.368 MHz reference is not built yet. The replica is not yet part of the top cell.
 
 | Block | Files | What it is | Drawn |
 |---|---|---|---|
@@ -23,6 +31,8 @@ Bakshift is a third-order Butterworth complex (polyphase) Gm-C bandpass filter f
 | cmfb | `cells/cmfb.spice` | a node's common-mode feedback amplifier | drawn inside each section |
 | bias | `cells/bias.spice` | constant-gm reference and the vcm replica | schematic |
 | trim | `cells/trim.spice` | 5-bit current trim of the unit bias | schematic |
+| replica | `cells/replica.spice`, `layout/replica.tcl` | the trim search's replica of node 1: 13 cross units each way, C1 on each node, two CMFB amplifiers, 12 drain dummies a node, a two-stage limiter with a Q lead, loss-cancelling pairs, bias switches and a start kick | drawn, 403 by 267 um; every replica row and k_spread simulate its extracted netlist |
+| comparator | `cells/comparator.spice` | the replica's preamplified I signal to a CMOS clock, with hysteresis | schematic |
 | top | `cells/bakshift.spice` | the blocks joined | schematic, with estimated routing of the bias lines (300 fF on vbn and vbp, 200 fF on vcm) and of the nodes between the sections (20 fF a net) |
 
 The count of units and capacitor squares of every section is in `cells/ladder.txt`, from which `cells/make_sections.py` writes the section schematics and the drawing scripts fill their rows and check their arrays.
@@ -124,6 +134,10 @@ The three ladder sections are drawn by `layout/section1.tcl`, `section2.tcl` and
 ![section2](doc/section2_layout.png)
 
 ![section3](doc/section3_layout.png)
+
+The replica is drawn by `layout/replica.tcl` from the same helpers: its cross units alternate with the drain dummies in two rows, I and Q mirrored, its two C1 arrays are section1's, and the limiter, switches and kick capacitor sit between the CMFB amplifiers. `signoff/replica.toml` checks its DRC, LVS and extraction and judges its resonance after a trim of the replica itself to k times 4.092 MHz (row pole).
+
+![replica](doc/replica_layout.png)
 
 ## Set-up and use
 
