@@ -6,16 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from filter import BITS, F_IF, TRIM_TEMP, TRIM_VDD, Filter, condition, filter_fixture, report, run, top_lines
-from replica import control_lines, design_k, injection_lines, replica_lines, resonance, set_injection
+from filter import BITS, F_IF, TRIM_TEMP, TRIM_VDD, Filter, condition, report, run
+from replica import BESIDE, beside_filter, design_k, lean, resonance, set_injection
 
 
 def main():
     point = condition()
     k = design_k()
-    fixture = filter_fixture(point, dut=top_lines()) + replica_lines(prefix="r_") + injection_lines("r_", "0") + \
-        control_lines()
-    dut = Filter(point, "bakshift trim codes", fixture)
+    dut = lean(Filter(point, "bakshift trim codes", beside_filter(point)))
     dut.sim.command(f"alter vpin_enable dc={TRIM_VDD:g}")
     dut.set_condition(TRIM_TEMP, TRIM_VDD)
     f0 = np.array([dut.f0_at(code) for code in range(2 ** BITS)])
@@ -26,7 +24,7 @@ def main():
     replica = []
     for code in range(2 ** BITS):
         dut.set_code(code)
-        replica.append(resonance(dut, "r_i"))
+        replica.append(resonance(dut, BESIDE + "i"))
     replica = np.array(replica)
 
     steps = 100 * (f0[1:] / f0[:-1] - 1)

@@ -241,6 +241,7 @@ class Filter:
     def response(self, output="iout", sweep=SWEEP):
         """Differential AC response at one output for the AC sources as they stand."""
         start, stop, points = sweep
+        self.forget()
         self.sim.command(f"ac lin {points} {start:g} {stop:g}")
         self.sweeps += 1
         freq = np.real(self.sim.vector("frequency"))
@@ -319,11 +320,19 @@ class Filter:
         """Differential I and Q output phasors at F_IF for Q lagging (sign +1) or leading (sign -1); the wanted
         side is left set."""
         self.set_phasors(sign)
+        self.forget()
         self.sim.command(f"ac lin 1 {F_IF:g} {F_IF:g}")
         self.sweeps += 1
         phasors = tuple(complex(self.output_phasors(output)[0]) for output in ("iout", "qout"))
         self.set_phasors(+1)
         return phasors
+
+    keep_plots = True
+
+    def forget(self):
+        """Drops the earlier analyses' plots, where a bench keeps every vector it needs as an array."""
+        if not self.keep_plots:
+            self.sim.command("destroy all")
 
     def set_inputs(self, magnitude):
         """The AC magnitude of every input source."""

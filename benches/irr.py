@@ -2,11 +2,9 @@
 """Image rejection at 4.092 MHz after trim, worse of the I and Q outputs, with the sample's trimmed f0, and the
 replica's resonance against that f0 at the trimmed code in the same draw."""
 
-from filter import TRIM_TEMP, TRIM_VDD, Filter, condition, filter_fixture, report, run, top_lines
+from filter import TRIM_TEMP, TRIM_VDD, Filter, condition, report, run
 from measure import image_rejection_db, relative_change_pct, worst
-from replica import control_lines, design_k, injection_lines, replica_lines, resonance, set_injection
-
-REPLICA_PREFIX = "r_"
+from replica import beside_filter, design_k, lean, measure_beside
 
 
 def rejection(dut):
@@ -17,21 +15,12 @@ def rejection(dut):
 def main():
     point = condition()
     k = design_k()
-    # The top is flattened into the bench so that the replica takes its bias lines. Its injection stays at
-    # zero while the filter is swept, and the filter's inputs while the replica is.
-    fixture = filter_fixture(point, dut=top_lines()) + replica_lines(prefix=REPLICA_PREFIX) + \
-        injection_lines(REPLICA_PREFIX, "0") + control_lines()
-    dut = Filter(point, "bakshift irr", fixture)
-    dut.sim.command(f"alter vpin_enable dc={TRIM_VDD:g}")
+    dut = lean(Filter(point, "bakshift irr", beside_filter(point)))
     code, _ = dut.trim()
     trimmed_f0 = dut.f0_at(code)
     at_trim = rejection(dut)
 
-    dut.set_inputs(0)
-    set_injection(dut.sim, 1e-9)
-    replica_f = resonance(dut, REPLICA_PREFIX + "i")
-    set_injection(dut.sim, 0)
-    dut.set_inputs(0.5)
+    replica_f = measure_beside(dut)
     k_error = relative_change_pct(replica_f / trimmed_f0, k)
 
     dut.set_condition(point["temp"], point["vdd"])

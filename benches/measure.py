@@ -354,13 +354,38 @@ def cycle_amplitudes(time, signal, t_start):
     return crossings[1:], np.array(amplitudes)
 
 
-def start_time(time, signal, t_enable, tol):
-    """Seconds from t_enable until the cycle amplitude stays within tol of its last cycle's."""
-    ends, amplitudes = cycle_amplitudes(time, signal, t_enable)
-    if ends.size < 3:
-        raise MeasureError(f"{ends.size} whole cycles after enable, too few for an envelope")
-    settled = settle_time(ends, amplitudes, amplitudes[-1], tol, ends[0])
-    return ends[0] - t_enable + settled
+def envelope_start(time, envelope, t_enable, tol, settled_span):
+    """Seconds from t_enable until envelope stays within tol of its final value, the mean of its last
+    settled_span. An envelope whose straight-line trend still moves by a quarter of tol across that span has
+    not settled, because the run's end would then be no final value."""
+    time, envelope = _waveform(time, envelope, "envelope")
+    t_enable, tol, settled_span = _scalar("t_enable", t_enable), _scalar("tol", tol), _scalar("settled_span", settled_span)
+    if settled_span <= 0 or time[-1] - settled_span <= t_enable:
+        raise MeasureError(f"settled_span {settled_span:g} s does not fit after t_enable")
+    last = time >= time[-1] - settled_span
+    final = float(np.mean(envelope[last]))
+    if final <= 0:
+        raise MeasureError("the envelope ends at zero")
+    slope = np.polyfit(time[last] - time[-1], envelope[last], 1)[0]
+    if abs(slope) * settled_span > 0.25 * tol * final:
+        raise NotSettled(time[-1] - t_enable)
+    return settle_time(time, envelope, final, tol, t_enable)
+
+
+def edge_errors(reference, edges):
+    """Cycles of reference (its rising crossings) that hold other than one of edges, after edges are shifted
+    back by their median delay behind reference."""
+    reference = _vector("reference", reference, minimum_length=3)
+    edges = _vector("edges", edges, minimum_length=1)
+    _ascending("reference", reference)
+    following = np.searchsorted(edges, reference)
+    delays = [edges[k] - t for k, t in zip(following, reference) if k < edges.size]
+    if not delays:
+        raise MeasureError("no edge follows the reference")
+    # each edge is put half a cycle into its own cycle, away from the cycle's bounds
+    shifted = edges - float(np.median(delays)) + 0.5 * float(np.median(np.diff(reference)))
+    counts = np.histogram(shifted, bins=reference)[0]
+    return int(np.sum(counts != 1))
 
 
 # LOOP STABILITY

@@ -13,23 +13,24 @@ from pathlib import Path
 import numpy as np
 
 from filter import (BITS, CELLS, F_IF, ROOT, SWEEP, TRIM_TEMP, TRIM_VDD, WIDE_SWEEP, BenchError, Filter, condition,
-                    report, run, supply_lines, trim_pin_lines)
-from measure import (MeasureError, oscillation_frequency, peak_frequency, relative_change_pct, start_time,
-                     trapezoidal_correction)
+                    filter_fixture, report, run, supply_lines, top_lines, trim_pin_lines)
+from measure import (MeasureError, NotSettled, edge_errors, envelope_start, oscillation_frequency, peak_frequency,
+                     relative_change_pct, rising_crossings, trapezoidal_correction)
 
 K_FILE = ROOT / "rtl" / "replica_k.svh"
 FINE_SPAN = 0.15e6
 FINE_POINTS = 61            # 5 kHz steps
 ENABLE_AT = 0.2e-6
-ON_FOR = 14e-6
-WINDOW = 4e-6               # oscillation frequency over the last WINDOW before the run ends
+ON_FOR = 20e-6
+WINDOW = 6e-6               # oscillation frequency over the last WINDOW, 13 cycles or more, once settled
 STEP = 2.5e-9               # the trapezoidal rule's phase error, 0.13 % at 8 MHz, is taken out
 OFF_AT = 0.2e-6             # a second run from enable high with sustain low
 OFF_STOP = 50e-6
 OFF_WINDOW = 10e-6          # averaged, because the trapezoidal rule rings on the supply current
 OFF_STEP = 50e-9
 START_TOLERANCE = 0.05
-START_ON_FOR = 22e-6        # past the 20 us that the start may take, so that the last cycles have settled
+SETTLED_SPAN = 3e-6
+START_ON_FOR = 24e-6        # past the 20 us that the start may take, so that the last cycles have settled
 START_STEP = 10e-9
 START_WINDOW = 8e-6
 CLOCK_LOAD = "20f"
@@ -100,6 +101,38 @@ def replica_lines(vdd="vdd", prefix=""):
     ]
 
 
+BESIDE = "r_"               # prefix of the replica's node nets beside the filter
+
+
+def beside_filter(point):
+    """The filter's top flattened into the bench, so that the replica takes its bias lines, with the replica
+    enabled beside it and its injection at zero until the filter's inputs are set to zero instead."""
+    return filter_fixture(point, dut=top_lines()) + replica_lines(prefix=BESIDE) + injection_lines(BESIDE, "0") + \
+        control_lines()
+
+
+def lean(dut):
+    """A filter with the replica beside it keeps only the outputs' and the replica's node vectors, and one plot at
+    a time: with every vector of every sweep an irr run reached 3.5 GB."""
+    dut.keep_plots = False
+    dut.sim.command("save " + " ".join(f"v({net})" for net in
+                                       ("iout_p", "iout_n", "qout_p", "qout_n", BESIDE + "i_p", BESIDE + "i_n")))
+    return dut
+
+
+def measure_beside(dut):
+    """The replica's resonance beside the filter, enabled for the sweeps with the filter's inputs at zero. It is
+    parked while the filter is trimmed, so that it takes nothing from the filter's bias lines there."""
+    dut.sim.command(f"alter vpin_enable dc={dut.vdd:g}")
+    dut.set_inputs(0)
+    set_injection(dut.sim, 1e-9)
+    frequency = resonance(dut, BESIDE + "i")
+    set_injection(dut.sim, 0)
+    dut.set_inputs(0.5)
+    dut.sim.command("alter vpin_enable dc=0")
+    return frequency
+
+
 def fixture():
     return supply_lines() + [
         "",
@@ -156,29 +189,41 @@ class Replica(Filter):
 
     def oscillation(self, on_for=None, step=None, window=None):
         """enable and sustain together at ENABLE_AT; figures of the run. The oscillation frequency is the one that
-        the run's own steps would have rung at without the trapezoidal rule's phase error."""
+        the run's own steps would have rung at without the trapezoidal rule's phase error. The amplitude is
+        the quadrature envelope, the magnitude of I + jQ, which has no ripple at the oscillation frequency."""
         on_for, step, window = on_for or ON_FOR, step or STEP, window or WINDOW
         stop = ENABLE_AT + on_for
         for name in ("enable", "sustain"):
             self.set_pin(name, 1, at=ENABLE_AT)
-        saves = ["v(i_p)", "v(i_n)", "v(clock)"] + [f"i({meter})" for meter in METERS]
+        saves = ["v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(clock)"] + [f"i({meter})" for meter in METERS]
         time = self.transient(step / 4, stop, step, saves)
         signal = self.differential("i")
+        envelope = np.hypot(signal, self.differential("q"))
         clock = np.real(self.sim.vector("v(clock)"))
         supply = sum(np.real(self.sim.vector(f"i({meter})")) for meter in METERS)
 
         late = stop - window
         window = time >= late
-        simulated = oscillation_frequency(time, signal, late)
-        figures = {
+        figures = {"late": late, "stop": stop, "amplitude": float(np.mean(envelope[window])),
+                   "running": average(time[window], supply[window])}
+        try:
+            figures["start"] = envelope_start(time, envelope, ENABLE_AT, START_TOLERANCE, SETTLED_SPAN)
+        except NotSettled:
+            figures["start"] = None
+        try:
+            simulated = oscillation_frequency(time, signal, late)
+        except MeasureError as error:
+            if figures["start"] is None:
+                return figures
+            raise
+        figures.update({
             "simulated": simulated,
             "frequency": trapezoidal_correction(simulated, time, late),
             "clock": oscillation_frequency(time, clock - self.vdd / 2, late),
-            "start": start_time(time, signal, ENABLE_AT, START_TOLERANCE),
-            "amplitude": 0.5 * (signal[window].max() - signal[window].min()),
+            "missed": edge_errors(rising_crossings(time, signal, late),
+                                  rising_crossings(time, clock - self.vdd / 2, late)),
             "duty": float(np.mean(clock[window] > self.vdd / 2)),
-            "running": average(time[window], supply[window]),
-        }
+        })
         return figures
 
     def off_current(self):
@@ -238,31 +283,47 @@ def main():
     dut.set_condition(point["temp"], point["vdd"])
     if arguments == ["start"]:
         figures = dut.oscillation(START_ON_FOR, START_STEP, START_WINDOW)
-        print(f"code {code} at {point['temp']:g} C {point['vdd']:g} V: {1e3 * figures['amplitude']:.2f} mV differential "
-              f"peak, settled {1e6 * figures['start']:.2f} us after enable, clock {figures['clock'] / 1e6:.4f} MHz")
-        report("start_us", 1e6 * figures["start"])
+        start = figures["start"]
+        if start is None:
+            # the run's length after enable bounds the start from below
+            start = figures["stop"] - ENABLE_AT
+            print(f"code {code} at {point['temp']:g} C {point['vdd']:g} V: not settled within the run, "
+                  f"{1e3 * figures['amplitude']:.2f} mV differential peak at its end; start_us is the run's length")
+        else:
+            print(f"code {code} at {point['temp']:g} C {point['vdd']:g} V: {1e3 * figures['amplitude']:.2f} mV "
+                  f"differential peak, settled {1e6 * start:.2f} us after enable")
+        report("start_us", 1e6 * start)
         report("amplitude_mv", 1e3 * figures["amplitude"])
-        report("clock_mhz", figures["clock"] / 1e6)
-        report("clock_error_pct", relative_change_pct(figures["clock"], figures["simulated"]))
+        if "clock" in figures:
+            report("clock_mhz", figures["clock"] / 1e6)
+            report("missed_cycles", figures["missed"])
         dut.close()
         return
 
     resonance = dut.resonance()
     figures = dut.oscillation()
+    if "frequency" not in figures:
+        raise BenchError("the replica did not oscillate within the run")
     figures["off"] = dut.off_current()
+    settled = figures["start"] is not None and ENABLE_AT + figures["start"] <= figures["late"]
+    start = f"settled {1e6 * figures['start']:.2f} us after enable" if figures["start"] is not None else \
+        "not settled within the run"
     print(f"code {code} at {point['temp']:g} C {point['vdd']:g} V: resonance {resonance / 1e6:.5f} MHz, "
           f"oscillation {figures['frequency'] / 1e6:.5f} MHz, clock {figures['clock'] / 1e6:.5f} MHz "
           f"with {100 * figures['duty']:.1f} % high, {1e3 * figures['amplitude']:.2f} mV differential peak, "
-          f"settled {1e6 * figures['start']:.2f} us after enable, {1e6 * figures['running']:.2f} uA running, "
-          f"{1e9 * figures['off']:.3f} nA off")
+          f"{start}, {1e6 * figures['running']:.2f} uA running, {1e9 * figures['off']:.3f} nA off")
     report("fres_mhz", resonance / 1e6)
     report("fosc_mhz", figures["frequency"] / 1e6)
-    report("pull_pct", relative_change_pct(figures["frequency"], resonance))
+    # a frequency read while the amplitude still moves is no pull, so pull_pct is left out there
+    if settled:
+        report("pull_pct", relative_change_pct(figures["frequency"], resonance))
+    else:
+        print("pull_pct is not given: the amplitude had not settled before the window that the frequency is read from")
     report("fosc_simulated_mhz", figures["simulated"] / 1e6)
     report("clock_error_pct", relative_change_pct(figures["clock"], figures["simulated"]))
+    report("missed_cycles", figures["missed"])
     report("duty_pct", 100 * figures["duty"])
     report("amplitude_mv", 1e3 * figures["amplitude"])
-    report("start_us", 1e6 * figures["start"])
     report("running_ua", 1e6 * figures["running"])
     report("off_na", 1e9 * figures["off"])
     dut.close()

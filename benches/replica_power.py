@@ -3,8 +3,8 @@
 
 import numpy as np
 
-from filter import Filter, condition, filter_fixture, report, run, top_lines
-from replica import METERS, average, control_lines, injection_lines, replica_lines
+from filter import Filter, condition, report, run
+from replica import METERS, average, beside_filter, lean
 
 ENABLE_AT = 0.2e-6
 STOP = 12e-6
@@ -14,9 +14,7 @@ STEP = 4e-9
 
 def main():
     point = condition()
-    fixture = filter_fixture(point, dut=top_lines()) + replica_lines(prefix="r_") + injection_lines("r_", "0") + \
-        control_lines()
-    dut = Filter(point, "bakshift replica power", fixture)
+    dut = lean(Filter(point, "bakshift replica power", beside_filter(point)))
     code, _ = dut.trim()
     dut.set_condition(point["temp"], point["vdd"])
     for name in ("enable", "sustain"):

@@ -87,13 +87,12 @@ xqd_11 vss vss q_p q_n vss vdd vdd vdd vss gm_unit
 
 * I LIMITER
 * Two preamplifier stages of gain near 8 drive an NMOS pair that steers a tail of about 20 nA into the
-* I node, so the loop limits hard at a few mV a side, well before the cross units compress. Each stage's
-* load is an lvt PMOS diode with a cross-coupled copy of 0.65 its width, so the gain is set by a width
-* ratio and the output sits one lvt VSG under vdd whatever the code and temperature, where resistor loads
-* saw their drop move sixfold with the tail current. The stages' output poles lag the injected current,
-* which pulls the frequency like added capacitance, so the Q pair below leads it back. Both poles and
-* the resonance scale with the bias, so the lag moves little with code and corner. The limiter on one
-* node pulls the frequency only by the square of the loss difference, about 1e-5.
+* I node, so the loop limits hard at 2 to 13 mV a side over the codes. Each stage's load is an lvt PMOS
+* diode with a cross-coupled copy of 0.65 its width, so the gain is set by a width ratio and the output
+* sits one lvt VSG under vdd whatever the code and temperature, where resistor loads saw their drop move
+* sixfold with the tail current. The stages' output poles lag the injected current, which pulls the
+* frequency like added capacitance, so the Q pair below leads it back. The limiter on one node pulls the
+* frequency only by the square of the loss difference, about 1e-5.
 xp1t p1s vbnr vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xp1a a_n i_p p1s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1b a_p i_n p1s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -219,8 +218,8 @@ xcqgn_8 q_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcqgn_9 q_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * START KICK
-* A small square from sustain to one side of the I node breaks the symmetry, so the oscillation grows
-* from a known step of about 5 mV and not from noise.
+* A square from sustain to one side of the I node breaks the symmetry, so the oscillation starts from a
+* known step of about 19 mV differential and not from noise.
 xckick i_p sustain sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * COMMON-MODE FEEDBACK

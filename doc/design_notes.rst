@@ -183,11 +183,11 @@ The on-chip trim search counts a replica of section1's complex pole against the 
 
 The replica nodes carry node 1's drain load: 12 units a node with every gate at its rail but their outputs on the node stand in for the 25 drains of node 1 against the replica's 13. The 8 further unit inputs that node 1 carries are not copied, because an off input pair has the overlap capacitance only and a biased one would cost 45 uA a node. The first stage of the limiter hangs the gate area of its input pair on the I node instead.
 
-Negative conductance. A unit wired onto its own node limits at the amplitude where the cross units compress, so the limiter has gain in front of it. Two preamplifier stages of gain near 8 drive an NMOS pair that steers a tail of about 20 nA between the two sides of the I node, and the loop limits hard at a few mV. Each stage is loaded by an lvt PMOS diode with a cross-coupled copy of 0.65 its width, so the gain is a width ratio and the output sits one lvt VSG under vdd at every code and temperature. Resistor loads (attempt 3) saw their drop move sixfold with the tail current over codes and corners, which saturated the first stage at ff 85 C 1.62 V code 31. The stages' poles lag the injected current by about 5 degrees, which acts as added capacitance. A small pair on the Q node adds 8 % of Q into the first stage and leads it back, because Q lags I by exactly 90 degrees at the resonance. Both the poles and the resonance scale with the bias current, so the lag moves little with the code. A cross-coupled pair straight on each node cancels about 40 % of the node's loss with no lag, so the limiter supplies only the rest. With the limiter on the I node only, the loss difference between the nodes pulls the frequency by its square, about 1e-5.
+Negative conductance. A unit wired onto its own node limits at the amplitude where the cross units compress, so the limiter has gain in front of it. Two preamplifier stages of gain near 8 drive an NMOS pair that steers a tail of about 20 nA between the two sides of the I node, and the loop limits hard at a few mV. Each stage is loaded by an lvt PMOS diode with a cross-coupled copy of 0.65 its width, so the gain is a width ratio and the output sits one lvt VSG under vdd at every code and temperature. Resistor loads (attempt 3) saw their drop move sixfold with the tail current over codes and corners, which saturated the first stage at ff 85 C 1.62 V code 31. The stages' poles lag the injected current by about 5 degrees, which acts as added capacitance. A small pair on the Q node adds 8 % of Q into the first stage and leads it back, because Q lags I by exactly 90 degrees at the resonance. On the schematic the poles and the resonance scale together with the bias current, so the lag moved little with the code. The extracted wiring of 15 to 18 fF on the preamplifier's outputs does not scale, and the lag then changes with the code (see the attempts). A cross-coupled pair straight on each node cancels about 40 % of the node's loss with no lag, so the limiter supplies only the rest. With the limiter on the I node only, the loss difference between the nodes pulls the frequency by its square, about 1e-5.
 
-Amplitude and compression. The settled amplitude is 2 to 25 mV differential peak over codes and corners, more than the 6 mV a side of the plan at the top codes. The measured pull stays inside its budget there (row replica_pull), because the unit's IM3 figure of -48 dBc is taken at 25 mV a side and overstates the single-tone compression at these amplitudes.
+Amplitude and compression. The limiter's tail follows the code, and part of the node's loss (the CMFB sense resistors) does not, so the settled amplitude runs from about 3 mV differential peak at code 0 to 26 mV at ff code 31 (extracted). The top codes are above the plan's 6 mV a side, and row replica_amplitude (at most 12 mV) is unmet there and listed in the pending file. On the schematic the pull at ff code 31 (25 mV) was -0.010 % after the trapezoidal correction, so the compression term itself is small at that amplitude, but no run has separated it from the lag on the extracted replica.
 
-Start and switching. A 8 by 8 um MIM square from sustain to i_p kicks the I node when the replica is enabled, so the oscillation grows from a known step and not from noise, which a transient does not have. While disabled, vbnr is parked at vss, vbpr and the CMFB lines at vdd, and small devices hold the four nodes at vss, so every tail and load is off. Held at vdd through the loads instead, the nodes gave the NMOS tails their whole supply and 7.8 nA of leakage at ff 85 C. Every switch sits in the bias or parks a line, and none sits between a unit and its node. The node park devices add 2 fF of junction to each node.
+Start and switching. A 8 by 8 um MIM square (about 0.13 pF) from sustain to i_p kicks the I node when the replica is enabled, about 19 mV differential, so the oscillation starts from a known step and not from noise, which a transient does not have. At the low codes the kick is larger than the settled amplitude, so there the start row times the kick's decay, and the start from a small signal is what the mismatch row judges. While disabled, vbnr is parked at vss, vbpr and the CMFB lines at vdd, and small devices hold the four nodes at vss, so every tail and load is off. Held at vdd through the loads instead, the nodes gave the NMOS tails their whole supply and 7.8 nA of leakage at ff 85 C. Every switch sits in the bias or parks a line, and none sits between a unit and its node. The node park devices add 2 fF of junction to each node.
 
 k. k is the replica's resonance over the filter's f0 at the same code at 27 C and 1.8 V, read by the irr bench in the same ngspice run and mismatch draw as the filter's trim. With the ladder and the replica drawn and extracted it is 1.01530 at tt (code 11), 1.01471 at ss (code 30) and 1.01610 at ff (code 1), from ``signoff sim signoff/bakshift.toml irr --samples 0`` on the cells of this change. The design value 1.01530 is written once, in ``rtl/replica_k.svh``, where the logic and the benches read it. The replica's node nets carry 989 to 1002 fF of extracted wiring against 989 to 992 fF on node 1, so the parasitics that do not follow the MIM corner are nearly the same share of both, and the corner spread of -0.06 to +0.08 % needed no extra metal plate (``layout/replica.tcl`` keeps one at zero area). What is left comes from the filter's other nodes and its 1 pF output load, which the replica cannot see, from the 8 unit inputs that the replica does not copy, and from mismatch between the replica's units and node 1's, which row k_spread judges over 16 samples a corner. With the schematic replica and the extracted ladder k was 1.124 at tt and moved by -1.2 % (ss) and +1.5 % (ff), which is the size of the wiring term.
 
@@ -201,7 +201,7 @@ Attempts on the replica's negative conductance, judged by development runs of ``
 4. The diode and cross-coupled loads of today, with the lead at 8 % and nodes parked at vss: pull -0.064 % (tt code 0), +0.025 % (tt 31), -0.030 % (ss 0), -0.049 % (ff 0), -0.031 % (ff 31), off current 2.3 to 5.1 nA. Kept. In 2 of 4 tt mismatch draws the replica did not start.
 5. For the mismatch, one stage with a large input pair, its input AC-coupled through 30 by 30 um squares whose bottom plates sit on the node, and the same loads: pull -0.17 to -0.18 % at tt codes 0 and 13 and ff code 31, no oscillation at ss code 0, and still 3 of 8 tt draws without a start. The preamplifier's output offset reached 77 to 153 mV, mostly the load devices' mismatch times the cross-coupled gain of 4.5, against a limiter range of about 70 mV. Not kept.
 
-The replica therefore meets its rows at every corner without mismatch, but it does not start in every mismatch draw. That is listed in the pending file. The redesign takes the negative conductance off the preamplifier's DC path: either a slow amplitude loop around a lag-free cross-coupled pair on the node, whose detector's offset only moves the amplitude, or an offset-free coupling between the preamplifier and the limiter.
+With the replica and the ladder extracted, k_spread, replica_power and replica_off are met at the corners, and replica_pull (-0.26 to +0.13 %), replica_amplitude and the start in mismatch (row replica_start_mismatch) are not. They are listed in the pending file with their figures. The comparator is a schematic beside the drawn replica, so the load of its routing on the preamplifier's outputs, which moves the lag further, is not in these figures. The redesign takes the negative conductance off the preamplifier's DC path: either a slow amplitude loop around a lag-free cross-coupled pair on the node, whose detector's offset only moves the amplitude, or an offset-free coupling between the preamplifier and the limiter.
 
 Benches
 -------
@@ -211,6 +211,8 @@ Every bench is a Python command bench that drives one ngspice run through libngs
 Every bench but noise solves with KLU, and its operating points go straight to gmin stepping, because the direct iteration never converges on the cascoded reference. Noise keeps Sparse, because KLU gives wrong .noise results, and the start-up transient uses Gear integration (see the design failures).
 
 The trim search runs at 27 C and 1.8 V with 91-point sweeps from 2 to 6.5 MHz, and a 241-point sweep from 0.5 to 12.5 MHz is the fallback where the band leaves it. The search keeps a bracket of codes around 4.092 MHz. Each next code lies on the line through log f0 at the two simulated codes nearest the crossing (from the one simulated code at the nominal step of 1.8 % a code), and a bracket that has not shrunk to two thirds of its width at the last guess takes a bisection step instead, so the search ends with the same bracket as bisection. Where f0 follows a power of the code's current, with code 13 from 20 % below to 20 % above 4.092 MHz, it simulates fewer than 0.8 times the codes that bisection does (``tests/test_benches.py``), and in the trim bench's points of the clean-clone run named in the README it took 5.48 sweeps a trim on average over its 147 points, the untrimmed one included. The bench then sets the run's temperature with ``option temp`` and its supply with ``alter``.
+
+The replica's benches run it with the filter's bias and trim (``benches/replica.py``), or beside the whole filter where they need the filter's trim (irr for k, replica_power, codes). Its resonance is the peak of the I response to quadrature AC currents injected into both nodes with the limiter off, read on a fine sweep of 5 kHz steps around the coarse peak. The oscillation runs from enable for 14 us on steps of at most 2.5 ns, and its frequency is taken between the rising zero crossings of the last 4 us. The trapezoidal rule turns a ringing phasor by 2 atan(omega h / 2) a step instead of omega h, which reads 0.13 % slow at 8 MHz on 2.5 ns steps, so the bench solves for the frequency that the run's own steps would have rung at (``trapezoidal_correction``). On the schematic at tt code 13 it gave +0.0109 % on 2.5 ns steps against +0.0108 % from 1 ns steps corrected the same way. The start runs for 22 us on 10 ns steps and is the time from enable until every cycle's amplitude stays within 5 % of the last one. The supply current after enable falls is averaged from 40 to 50 us after it, because the trapezoidal rule rings on the supply current and the parked lines draw a 1/t tail.
 
 The permitted output load is 0.5 to 1.5 pF per side, with no resistive load. The trim bench takes the load from the run's cload parameter and trims with it, and the rows f0_load and bw_load run it at both ends of that range.
 

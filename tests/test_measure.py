@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import (MeasureError, NotSettled, relative_change_pct, f0_bw, peak_frequency, im3_dbc, image_rejection_db,
                      integrated_noise, phase_margin, read_table, settle_time,
                      tian_loop_gain, tone_amplitudes, worst, rising_crossings, oscillation_frequency,
-                     cycle_amplitudes, start_time, trapezoidal_correction)
+                     cycle_amplitudes, envelope_start, edge_errors, trapezoidal_correction)
 
 F_CENTRE = 4.092e6
 BANDWIDTH = 2.518e6
@@ -495,25 +495,60 @@ def test_cycle_amplitudes_follow_the_envelope():
     assert np.allclose(amplitudes, 0.01 * (1 + (ends - 0.5 / F_OSC) / 1e-6), rtol=0.05)
 
 
-def test_start_time_of_a_first_order_envelope():
+def test_envelope_start_of_a_first_order_envelope():
     tau, enable = 1.5e-6, 0.5e-6
-    time = ragged_time(20e-6, 1e-9, 13)
+    time = ragged_time(22e-6, 5e-9, 13)
     envelope = np.where(time < enable, 0.001, 0.01 * (1 - 0.8 * np.exp(-(time - enable) / tau)))
-    signal = envelope * np.sin(2 * np.pi * F_OSC * time)
-    expected = tau * math.log(0.8 / 0.05)
-    assert start_time(time, signal, enable, 0.05) == pytest.approx(expected, abs=2 / F_OSC)
+    expected = enable + tau * math.log(0.8 / 0.05) - enable
+    assert envelope_start(time, envelope, enable, 0.05, 3e-6) == pytest.approx(expected, rel=0.01)
 
 
-def test_start_time_takes_the_last_excursion():
+def test_envelope_start_takes_the_last_excursion():
     # a dip late in the run sets the start, whichever of the two excursions is larger
     enable = 0.2e-6
-    time = ragged_time(16e-6, 1e-9, 14)
+    time = ragged_time(16e-6, 5e-9, 14)
     for early, late in ((0.5, 0.2), (0.2, 0.5)):
         envelope = np.full_like(time, 0.01)
         envelope[(time > 2e-6) & (time < 3e-6)] *= early
         envelope[(time > 8e-6) & (time < 9e-6)] *= late
-        result = start_time(time, envelope * np.sin(2 * np.pi * F_OSC * time), enable, 0.05)
-        assert 8.8e-6 < result < 9.2e-6
+        assert 8.7e-6 < envelope_start(time, envelope, enable, 0.05, 3e-6) < 8.9e-6
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_envelope_start_refuses_a_slow_envelope(sign):
+    # with a 40 us time constant the run's end is no settled value, growing or decaying
+    time = ragged_time(22e-6, 5e-9, 15)
+    envelope = 0.01 * (1 + sign * 0.5 * np.exp(-time / 40e-6))
+    with pytest.raises(NotSettled):
+        envelope_start(time, envelope, 0.2e-6, 0.05, 3e-6)
+
+
+def test_envelope_start_refuses_a_dead_or_short_run():
+    time = ragged_time(10e-6, 5e-9, 16)
+    with pytest.raises(MeasureError):
+        envelope_start(time, np.zeros_like(time), 0.2e-6, 0.05, 3e-6)
+    with pytest.raises(MeasureError):
+        envelope_start(time, np.ones_like(time), 8e-6, 0.05, 3e-6)
+
+
+def test_edge_errors_of_one_delayed_edge_a_cycle():
+    reference = np.arange(20) / F_OSC + 0.3e-6
+    assert edge_errors(reference, reference + 7e-9) == 0
+
+
+def test_edge_errors_count_a_missing_and_an_extra_edge():
+    reference = np.arange(20) / F_OSC + 0.3e-6
+    edges = reference + 7e-9
+    assert edge_errors(reference, np.delete(edges, 9)) == 1
+    assert edge_errors(reference, np.sort(np.append(edges, edges[4] + 0.4 / F_OSC))) == 1
+    # a missing and an extra edge in different cycles do not cancel
+    both = np.sort(np.append(np.delete(edges, 9), edges[4] + 0.4 / F_OSC))
+    assert edge_errors(reference, both) == 2
+
+
+def test_edge_errors_refuse_no_edges():
+    with pytest.raises(MeasureError):
+        edge_errors(np.arange(5) * 1e-7, [])
 
 
 def trapezoidal_ring(f_true, steps):
