@@ -4,7 +4,7 @@ CONFIG := signoff/bakshift.toml
 SIGNOFF := signoff
 PYTHON := python3
 
-.PHONY: typical test check sections review review-model review-budget review-spread review-irr datasheet review-codes review-unit review-drift review-chain review-headroom review-cpu review-redraw
+.PHONY: typical test check sections review review-replica review-model review-budget review-spread review-irr datasheet review-codes review-unit review-drift review-chain review-headroom review-cpu review-redraw
 
 # TRIMMED FILTER AT TYPICAL
 typical: sections layout model
@@ -46,7 +46,7 @@ check: sections layout model test
 	exit $$status
 
 # REVIEW RUNS, RECORDED IN doc/review_runs.rst
-review: review-codes review-unit review-drift review-chain review-headroom review-cpu review-redraw review-crossings review-mixed review-light-load
+review: review-codes review-unit review-drift review-chain review-headroom review-cpu review-redraw review-crossings review-mixed review-light-load review-replica
 
 review-codes:
 	$(SIGNOFF) sim $(CONFIG) codes
@@ -72,6 +72,15 @@ review-headroom:
 	$(SIGNOFF) sim $(CONFIG) headroom --corner ff --at code=31 --at temp=85 --at vdd=1.62 --out build/headroom_ff_hot
 review-cpu:
 	$(SIGNOFF) sim $(CONFIG) sweep_cpu --corner tt
+# The replica of the trim search beside the filter and alone, from review/replica.toml, whose rows CI does not
+# run (the pending file says why)
+REPLICA_REVIEW := review/replica.toml
+review-replica:
+	$(SIGNOFF) sim $(REPLICA_REVIEW) irr_replica -j 8 --out build/review/irr_replica
+	$(SIGNOFF) sim $(REPLICA_REVIEW) replica -j 6 --out build/review/replica
+	$(SIGNOFF) sim $(REPLICA_REVIEW) replica_start -j 8 --out build/review/replica_start
+	$(SIGNOFF) sim $(REPLICA_REVIEW) replica_power --corner tt --out build/review/replica_power
+	$(SIGNOFF) sim $(REPLICA_REVIEW) codes_replica --out build/review/codes_replica
 review-redraw:
 	$(SIGNOFF) sim $(CONFIG) irr --corner ss --samples 4 --out build/redraw
 

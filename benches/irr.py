@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Image rejection at 4.092 MHz after trim, worse of the I and Q outputs, with the sample's trimmed f0, and the
-replica's resonance against that f0 at the trimmed code in the same draw."""
+"""Image rejection at 4.092 MHz after trim, worse of the I and Q outputs, with the sample's trimmed f0. With the
+argument replica the replica stands beside the filter, and its resonance is read against that f0 at the trimmed
+code in the same draw."""
 
-from filter import TRIM_TEMP, TRIM_VDD, Filter, condition, report, run
+import sys
+
+from filter import TRIM_TEMP, TRIM_VDD, BenchError, Filter, condition, filter_fixture, report, run
 from measure import image_rejection_db, relative_change_pct, worst
 from replica import beside_filter, design_k, lean, measure_beside
 
@@ -13,15 +16,21 @@ def rejection(dut):
 
 
 def main():
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["replica"]):
+        raise BenchError("usage: irr.py [replica]")
+    beside = arguments == ["replica"]
     point = condition()
-    k = design_k()
-    dut = lean(Filter(point, "bakshift irr", beside_filter(point)))
+    if beside:
+        k = design_k()
+        dut = lean(Filter(point, "bakshift irr with the replica", beside_filter(point)))
+    else:
+        dut = Filter(point, "bakshift irr", filter_fixture(point))
     code, _ = dut.trim()
     trimmed_f0 = dut.f0_at(code)
     at_trim = rejection(dut)
-
-    replica_f = measure_beside(dut)
-    k_error = relative_change_pct(replica_f / trimmed_f0, k)
+    if beside:
+        replica_f = measure_beside(dut)
 
     dut.set_condition(point["temp"], point["vdd"])
     at_run = rejection(dut)
@@ -36,9 +45,10 @@ def main():
     report("f0_trimmed_mhz", trimmed_f0 / 1e6)
     report("code", code)
     report("redraw_db", max(abs(a - b) for a, b in zip(at_trim, again)))
-    print(f"replica {replica_f / 1e6:.5f} MHz at code {code}, k {replica_f / trimmed_f0:.5f} against {k:.5f}")
-    report("replica_mhz", replica_f / 1e6)
-    report("k_error_pct", k_error)
+    if beside:
+        print(f"replica {replica_f / 1e6:.5f} MHz at code {code}, k {replica_f / trimmed_f0:.5f} against {k:.5f}")
+        report("replica_mhz", replica_f / 1e6)
+        report("k_error_pct", relative_change_pct(replica_f / trimmed_f0, k))
     dut.close()
 
 

@@ -201,7 +201,7 @@ Attempts on the replica's negative conductance, judged by development runs of ``
 4. The diode and cross-coupled loads of today, with the lead at 8 % and nodes parked at vss: pull -0.064 % (tt code 0), +0.025 % (tt 31), -0.030 % (ss 0), -0.049 % (ff 0), -0.031 % (ff 31), off current 2.3 to 5.1 nA. Kept. In 2 of 4 tt mismatch draws the replica did not start.
 5. For the mismatch, one stage with a large input pair, its input AC-coupled through 30 by 30 um squares whose bottom plates sit on the node, and the same loads: pull -0.17 to -0.18 % at tt codes 0 and 13 and ff code 31, no oscillation at ss code 0, and still 3 of 8 tt draws without a start. The preamplifier's output offset reached 77 to 153 mV, mostly the load devices' mismatch times the cross-coupled gain of 4.5, against a limiter range of about 70 mV. Not kept.
 
-With the replica and the ladder extracted, k_spread, replica_power and replica_off are met at the corners, and replica_pull (-0.26 to +0.13 %), replica_amplitude and the start in mismatch (row replica_start_mismatch) are not. They are listed in the pending file with their figures. The comparator is a schematic beside the drawn replica, so the load of its routing on the preamplifier's outputs, which moves the lag further, is not in these figures. The redesign takes the negative conductance off the preamplifier's DC path: either a slow amplitude loop around a lag-free cross-coupled pair on the node, whose detector's offset only moves the amplitude, or an offset-free coupling between the preamplifier and the limiter.
+In the clean-clone run of commit 0f3f0cc, with the replica and the ladder extracted, replica_power (17.96 %) and replica_off (3.0 to 6.1 nA) were met, k_spread missed in one of 48 samples (+0.302 % at ff), and replica_pull (-0.183 to +0.140 %), replica_start (not settled at the low codes), replica_clock (ss code 0), replica_amplitude (26 mV at ff code 31) and the start in mismatch (no oscillation in 7 of 8 samples) were not met. Those rows cost about 160 CPU minutes, so they moved to ``review/replica.toml`` (``make review-replica``), and the pending file lists each with its figures. The comparator is a schematic beside the drawn replica, so the load of its routing on the preamplifier's outputs, which moves the lag further, is not in these figures. The redesign takes the negative conductance off the preamplifier's DC path: either a slow amplitude loop around a lag-free cross-coupled pair on the node, whose detector's offset only moves the amplitude, or an offset-free coupling between the preamplifier and the limiter.
 
 Benches
 -------

@@ -491,19 +491,19 @@ A fresh review read the plan's part beyond the specification (the first release,
      - major
      - The target error budgeted as a sum: k within 0.25 %, final count 0.1 %, compression 0.1 % at about 6 mV a side, the target at 1 pF, and search-mode rows at 0.5 and 1.5 pF.
      - row k_spread (k at the trimmed code in every irr sample, 16 a corner at tt, ss and ff) and row replica_pull (codes 0 and 31 at every corner), both on the extracted replica and ladder; the search-mode rows at both load ends
-     - The analog terms are built. k's design value is 1.01530, read at tt (``rtl/replica_k.svh``), with -0.06 % at ss and +0.08 % at ff before mismatch (``doc/design_notes.rst``). The figures of k_spread and replica_pull are those of the clean-clone run named in the README. The count term and the landing with the searched code belong to the search logic and the search-mode run, not built yet (pending file).
+     - The analog terms are built. k's design value is 1.01530, read at tt (``rtl/replica_k.svh``), with -0.06 % at ss and +0.08 % at ff before mismatch (``doc/design_notes.rst``). In the clean-clone run of commit 0f3f0cc k_spread spanned -0.249 to +0.302 % (one ff sample outside) and replica_pull -0.183 to +0.140 %, both unmet and listed in the pending file; the rows now run from ``review/replica.toml``. The count term and the landing with the searched code belong to the search logic and the search-mode run, not built yet (pending file).
    * - H4
      - The whole circuit in search mode with windows of reference cycles needs about 44 CPU minutes a corner.
      - major
      - Reciprocal counting, short counts for the bisection and longer ones for the final comparison, at most 250 us in all.
      - the replica's benches (replica, replica_start, replica_power) and the irr bench with the replica, with their CPU time in the clean-clone run; the search-mode run at each corner
-     - The replica's part is built and its CPU time is in the README's table of the clean-clone run. The search-mode run is not built yet (pending file).
+     - The replica's part is built. Its rows cost about 160 CPU minutes and took the filter's spec group to 53 minutes on 8 cores in the clean-clone run of commit 0f3f0cc, so they run from ``review/replica.toml`` outside CI, which the pending file says. The search-mode run is not built yet (pending file).
    * - H5
      - A search at power-up at one temperature end, then run at the other, adds the whole drift span to the landing error.
      - major
      - The trim rule stays the search at 27 C and 1.8 V with the code held, and the field use is stated with its measured range.
      - search-mode f0 rows with the code held; a field record at the ends; the replica's own resonance after its own trim, held at each corner's supply and temperature (row pole of ``signoff/replica.toml``)
-     - The replica row is built and met in the clean-clone run. The search-mode rows and the field record need the search logic and are not built yet (pending file).
+     - The replica row is built and met (SIGNOFF PASS of ``signoff/replica.toml`` in the clean-clone run of commit 0f3f0cc). The search-mode rows and the field record need the search logic and are not built yet (pending file).
    * - K1
      - The headroom bench counted only nfet_01v8 and pfet_01v8, so every lvt device of the reference and the trim was missing from its table, and the P2 figures of the self-biased cascodes came from the small deck alone.
      - major
@@ -628,3 +628,69 @@ A fresh review read the drawn ladder (the drawing helpers, the section2 and sect
      - None in this change. The rows are met; re-centring the range by the trim's base and step is a redesign of the trim, left to its next revision.
      - rows trim_reach and f0_mismatch; ``make review-irr`` and the codes run of ``make datasheet``
      - trim_reach worst 4.0169 MHz (ff), f0_mismatch worst 3.906 MHz. Listed with its figures in the pending file.
+
+Review of the replica resonator
+-------------------------------
+
+A fresh review read the replica, its comparator, its benches and rows, the measurement functions and their tests and the design notes against the plan's part "On-chip trim search", on commit 158c3c5, by reading the files and the development runs' logs, with no simulation of its own. Its findings R1 to R8 and what was done with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 27 17 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - R1
+     - The replica did not start in 2 of 4 tt mismatch draws, yet no replica row ran mismatch samples, and k_spread reads the resonance with the limiter off, so CI stayed green on a block that fails in many parts.
+     - blocker
+     - Row replica_start_mismatch: the start at tt 27 C 1.8 V code 13 in 8 mismatch samples. The redesign that keeps the preamplifier's offset out of the limiter is not done in this change.
+     - row replica_start_mismatch of ``review/replica.toml``, in the clean-clone run of commit 0f3f0cc
+     - Unmet: no oscillation in 7 of 8 samples. Listed in the pending file with its figures.
+   * - R2
+     - Pull and clock were read over 10 to 14 us while the start may take 20 us, so at ss code 0 they came from an oscillation still settling, and 4 us held only 9 cycles at 2.26 MHz.
+     - major
+     - The run is 20 us and the window its last 6 us (13 cycles at 2.26 MHz). pull_pct is given only where the envelope settled before the window, and the bench says so where it did not.
+     - ``benches/replica.py``; row replica_pull
+     - Built. A point that has not settled leaves replica_pull unmeasured there, which fails the row.
+   * - R3
+     - The start compared every cycle with the run's last one, so a slow envelope read just under the run's length and passed, and 10 ns steps read sampled peaks up to 2.8 % low.
+     - major
+     - The start is read on the quadrature envelope, the magnitude of I + jQ, which has no ripple at the oscillation frequency, and an envelope whose trend still moves by a quarter of the band over the last 3 us is not settled. The bench then gives the run's length as a lower bound.
+     - ``tests/test_measure.py`` (first-order envelope, last excursion in both orders, a 40 us envelope growing and decaying, a dead and a short run)
+     - Tests pass. replica_start is unmet at the low codes, listed in the pending file.
+   * - R4
+     - The amplitude reached 26 mV differential at ff code 31 against the plan's 6 mV a side, with no row on it, and the notes said the pull met its budget and that the replica met its rows.
+     - major
+     - Row replica_amplitude (at most 12 mV differential peak). The notes now give the extracted pull and the unmet rows.
+     - row replica_amplitude
+     - Unmet at the top codes, listed in the pending file.
+   * - R5
+     - The kick is about 19 mV differential, not 5 mV, above the settled amplitude at code 0, so the start row times the kick's decay there.
+     - minor
+     - Text corrected in the schematic and the notes. The start from a small signal is what the mismatch row judges.
+     - none, a comment
+     - No change of behaviour.
+   * - R6
+     - The comparator is a schematic beside the drawn replica, and its routing on the preamplifier's outputs will move the lag again.
+     - minor
+     - None in this change. The design notes say that the figures leave that load out. Drawing the comparator into the replica's cell belongs to the replica's redesign.
+     - none
+     - Open, in the design notes.
+   * - R7
+     - The trapezoidal correction was checked only on an ideal ring.
+     - minor
+     - The notes record the schematic check at tt code 13: +0.0109 % on 2.5 ns steps against +0.0108 % on 1 ns steps, both corrected.
+     - development runs of the replica bench named in the design notes
+     - Recorded.
+   * - R8
+     - The clock row compared mean frequencies, so a missed and an extra edge could cancel.
+     - minor
+     - The clock's rising edges are counted in every cycle of the replica's oscillation over the start bench's last 8 us, and row replica_clock asks for no cycle with other than one edge.
+     - ``tests/test_measure.py`` (one edge a cycle, a missed edge, an extra edge, both in different cycles, no edges)
+     - Tests pass.
+
+The reviewer found sound: the sequence of the AC injection against the cross-coupling, the lead's sign, the polarity of the limiter and of the loss-cancelling pairs, the parked lines, k read in the same draw and at the same code and trim point as the filter's trim, the pole window of ``signoff/replica.toml``, the NMOS pass device on vbp, the meters' signs and the off window. It did not check the drawing, the extracted netlist, noise or jitter.

@@ -86,6 +86,23 @@ section3:
 |---|---|---|---|---|---|---|---|
 | Centre of section3's complex pole, the peak of its I response to a +f input on the node 2 inputs with 1 pF on each output, after trim at 27 C and 1.8 V, held at the corner's supply and temperature | at least 3.8874, at most 4.2966 | 4.0088 | MHz | ss | 4.0088 | 4.1483 | met |
 
+## Replica of the trim search
+
+The replica and its comparator are drawn and extracted, and `signoff/replica.toml` judges the drawn replica in CI (DRC, LVS, extraction and row pole: 4.0583 to 4.1841 MHz after its own trim to k times 4.092 MHz, within k times the f0 window, SIGNOFF PASS in the clean-clone run of commit 0f3f0cc). The replica's rows beside the filter and alone are in `review/replica.toml` and run by `make review-replica`, not by CI: in the clean-clone run of commit 0f3f0cc, which still had them in `signoff/bakshift.toml`, the irr run with the replica beside the filter took about twice its CPU and the replica's transients about 100 CPU minutes, so the filter's spec group alone took 53 minutes on 8 cores. Their figures from that run, on the extracted replica and ladder:
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| k_spread: k over its design value 1.0153, 16 samples at tt, ss and ff | within ±0.25 % | -0.249 to +0.302 % (ff sample 16) | unmet in one sample |
+| replica_pull: oscillation against resonance, codes 0 and 31 | within ±0.1 % | -0.183 % (ff code 0) to +0.140 % (tt code 31); not settled before its window at tt and ss code 0 | unmet |
+| replica_start: settled within 5 %, temperature and supply ends, codes 0 and 31 | at most 20 us | 3.0 to 13.5 us where settled; not settled in 24 us at the code 0 points and one ss code 31 point; no oscillation at ss code 0 -20 C 1.98 V | unmet |
+| replica_clock: cycles with other than one clock edge, same points | none | none at 30 of 32 points; 2 at ss code 0 85 C 1.62 V | unmet |
+| replica_amplitude: differential peak, codes 0 and 31 | at most 12 mV | 1.3 to 26.0 mV | unmet at the top codes |
+| replica_start_mismatch: start at tt code 13, 8 samples | at most 20 us | no oscillation in 7 samples, not settled in the eighth | unmet |
+| replica_power: running current over the filter's at tt | at most 20 % | 17.96 % | met |
+| replica_off: supply current 40 to 50 us after enable falls | at most 10 nA | 3.03 to 6.13 nA; no figure at ss code 31, whose run timed out | met where measured |
+
+`signoff/pending` lists each of them with its reason. The limiter needs a redesign that keeps the preamplifier's offset and lag out of the negative conductance, such as a slow amplitude loop round a pair on the node (`doc/design_notes.rst`).
+
 ## First release
 
 The first release is commit 6ef015f, with section1 alone drawn. In a clean clone of that commit, after `.ci/run`, the release bars were run on each configuration:
