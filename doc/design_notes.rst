@@ -198,7 +198,7 @@ Attempts on the replica's negative conductance, judged by development runs of ``
 1. A PMOS preamplifier with resistor loads to vss and a PMOS limiter. It cannot be biased: the nodes sit at vcm, 1.11 V, and the kit's PMOS needs about 1.1 V of VSG, so the input pair's source would sit above vdd.
 2. One NMOS stage with 100 kOhm loads to vdd (gain about 9) and a limiter tail of 0.42/8: pull -0.23 %, 20 mV, start 19 us at tt code 13.
 3. The loss-cancelling pairs, then two resistor-loaded stages with the Q lead: pull -0.06 % at tt and -0.09 % at ss-like -20 C 1.62 V, start 8 us, but the stages' drop moved sixfold with the tail current, and the first stage saturated at 85 C 1.62 V code 31.
-4. The diode and cross-coupled loads of today, with the lead at 8 % and nodes parked at vss: pull -0.064 % (tt code 0), +0.025 % (tt 31), -0.030 % (ss 0), -0.049 % (ff 0), -0.031 % (ff 31), off current 2.3 to 5.1 nA. Kept. In 2 of 4 tt mismatch draws the replica did not start.
+4. The diode and cross-coupled loads of today, with the Q pair's phase advance at 8 % and nodes parked at vss: pull -0.064 % (tt code 0), +0.025 % (tt 31), -0.030 % (ss 0), -0.049 % (ff 0), -0.031 % (ff 31), off current 2.3 to 5.1 nA. Kept. In 2 of 4 tt mismatch draws the replica did not start.
 5. For the mismatch, one stage with a large input pair, its input AC-coupled through 30 by 30 um squares whose bottom plates sit on the node, and the same loads: pull -0.17 to -0.18 % at tt codes 0 and 13 and ff code 31, no oscillation at ss code 0, and still 3 of 8 tt draws without a start. The preamplifier's output offset reached 77 to 153 mV, mostly the load devices' mismatch times the cross-coupled gain of 4.5, against a limiter range of about 70 mV. Not kept.
 
 In the clean-clone run of commit 0f3f0cc, with the replica and the ladder extracted, replica_power (17.96 %) and replica_off (3.0 to 6.1 nA) were met, k_spread missed in one of 48 samples (+0.302 % at ff), and replica_pull (-0.183 to +0.140 %), replica_start (not settled at the low codes), replica_clock (ss code 0), replica_amplitude (26 mV at ff code 31) and the start in mismatch (no oscillation in 7 of 8 samples) were not met. Those rows cost about 160 CPU minutes, so they moved to ``review/replica.toml`` (``make review-replica``), and the pending file lists each with its figures. The comparator is a schematic beside the drawn replica, so the load of its routing on the preamplifier's outputs, which moves the lag further, is not in these figures. The redesign takes the negative conductance off the preamplifier's DC path: either a slow amplitude loop around a lag-free cross-coupled pair on the node, whose detector's offset only moves the amplitude, or an offset-free coupling between the preamplifier and the limiter.

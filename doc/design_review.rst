@@ -693,4 +693,4 @@ A fresh review read the replica, its comparator, its benches and rows, the measu
      - ``tests/test_measure.py`` (one edge a cycle, a missed edge, an extra edge, both in different cycles, no edges)
      - Tests pass.
 
-The reviewer found sound: the sequence of the AC injection against the cross-coupling, the lead's sign, the polarity of the limiter and of the loss-cancelling pairs, the parked lines, k read in the same draw and at the same code and trim point as the filter's trim, the pole window of ``signoff/replica.toml``, the NMOS pass device on vbp, the meters' signs and the off window. It did not check the drawing, the extracted netlist, noise or jitter.
+The reviewer found sound: the sequence of the AC injection against the cross-coupling, the sign of the Q pair's phase advance, the polarity of the limiter and of the loss-cancelling pairs, the parked lines, k read in the same draw and at the same code and trim point as the filter's trim, the pole window of ``signoff/replica.toml``, the NMOS pass device on vbp, the meters' signs and the off window. It did not check the drawing, the extracted netlist, noise or jitter.
