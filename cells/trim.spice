@@ -2,24 +2,22 @@
 .subckt trim iref_base iref_code t0 t1 t2 t3 t4 vbn vbp vdd vss
 
 * BASE REFERENCE
-* The bias sinks iref_base through xrxb, whose drop sets the cascode gate vcb and holds the mirror
-* device at the same drain voltage as every DAC unit, so the copies do not follow vdd.
+* The bias sinks iref_base, the cascode gate net, through xrxb, whose drop holds the mirror device at
+* the same drain voltage as every DAC unit, so the copies do not follow vdd.
 * xrblb bleeds VSG/R from the diode. The bleed falls with temperature, so the base current rises a
 * little faster than the PTAT sink, which the unit gm needs at the low codes.
 xrblb vdd pb vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrb0 xb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ ten DAC units; lvt for room at 1.62 V, where a standard PMOS needs 1.24 V cold
-xrbc pb vcb xb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrxb pb vcb vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 0.15 V, the mirror drain's room, small enough for the cascode hot
-vbase vcb iref_base dc 0
+xrbc pb iref_base xb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrxb pb iref_base vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 0.15 V, the mirror drain's room, small enough for the cascode hot
 
 * CODE REFERENCE
 * Same as the base reference with a larger bleed, so the code current rises faster with temperature.
 * The top codes run the unit nearer moderate inversion, where gm needs a steeper current.
 xrblc vdd pc vss sky130_fd_pr__res_high_po w=0.35 l=420
 xrc0 xc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.4 l=8 ad=7.656 as=7.656 pd=53.38 ps=53.38 $ 6.6 DAC units, which puts ss at code 31 near 4.15 MHz
-xrcc pc vcc xc vdd sky130_fd_pr__pfet_01v8_lvt w=26.4 l=1 ad=7.656 as=7.656 pd=53.38 ps=53.38
-xrxc pc vcc vss sky130_fd_pr__res_high_po w=0.35 l=40
-vcode vcc iref_code dc 0
+xrcc pc iref_code xc vdd sky130_fd_pr__pfet_01v8_lvt w=26.4 l=1 ad=7.656 as=7.656 pd=53.38 ps=53.38
+xrxc pc iref_code vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * BASE BRANCH
 * 27 units against 2 a code step. ff sits near 4.00 MHz at code 0 and ss near 4.15 MHz at code 31.
@@ -50,15 +48,15 @@ xbase23 dbase pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=
 xbase24 dbase pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbase25 dbase pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbase26 dbase pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbasec vbn vcb dbase vdd sky130_fd_pr__pfet_01v8_lvt w=108 l=1 ad=31.32 as=31.32 pd=216.6 ps=216.6
+xbasec vbn iref_base dbase vdd sky130_fd_pr__pfet_01v8_lvt w=108 l=1 ad=31.32 as=31.32 pd=216.6 ps=216.6
 
 * BIT 0
-* A bit is switched at its cascode gate, which carries no current: the pass device gives it vcc and
+* A bit is switched at its cascode gate, which carries no current: the pass device gives it iref_code and
 * the pull-up takes it to vdd, which turns the cascode and its units off.
 xb0_0 d0 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb0_1 d0 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc0 vbn g0 d0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs0 g0 t0 vcc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs0 g0 t0 iref_code vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo0 g0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIT 1
@@ -67,7 +65,7 @@ xb1_1 d1 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 
 xb1_2 d1 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb1_3 d1 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc1 vbn g1 d1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xs1 g1 t1 vcc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1 g1 t1 iref_code vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo1 g1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIT 2
@@ -80,7 +78,7 @@ xb2_5 d2 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 
 xb2_6 d2 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb2_7 d2 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc2 vbn g2 d2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xs2 g2 t2 vcc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2 g2 t2 iref_code vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo2 g2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIT 3
@@ -101,7 +99,7 @@ xb3_13 d3 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58
 xb3_14 d3 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb3_15 d3 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc3 vbn g3 d3 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
-xs3 g3 t3 vcc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3 g3 t3 iref_code vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo3 g3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIT 4
@@ -138,7 +136,7 @@ xb4_29 d4 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58
 xb4_30 d4 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb4_31 d4 pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc4 vbn g4 d4 vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 ad=37.12 as=37.12 pd=256.6 ps=256.6
-xs4 g4 t4 vcc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4 g4 t4 iref_code vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo4 g4 t4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAIL BIAS DIODE

@@ -694,3 +694,25 @@ A fresh review read the replica, its comparator, its benches and rows, the measu
      - Tests pass.
 
 The reviewer found sound: the sequence of the AC injection against the cross-coupling, the sign of the Q pair's phase advance, the polarity of the limiter and of the loss-cancelling pairs, the parked lines, k read in the same draw and at the same code and trim point as the filter's trim, the pole window of ``signoff/replica.toml``, the NMOS pass device on vbp, the meters' signs and the off window. It did not check the drawing, the extracted netlist, noise or jitter.
+
+Later findings
+--------------
+
+Faults found in the committed files after the first release, with the fix taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 27 17 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - S1
+     - Two 0 V current probes in the trim cell stood between the reference's outputs and the cascode gates, ideal elements inside the IP.
+     - minor
+     - Removed, gates joined to the ports.
+     - ``tests/test_netlists.py``
+     - Passes. Trim at tt unchanged.

@@ -177,5 +177,5 @@ make check    # the measurement tests, then signoff run on every configuration i
 | signoff | the sign-off configurations, the locked limits copies and the pending list |
 | review | the crossing and mixed corners of the review runs, which CI does not run |
 | model | the Verilog-A model, the error budget, the budget sweep and the model record |
-| tests | tests of the measurement code, the model scripts and the error budget, and the planted faults |
+| tests | tests of the measurement code, the model scripts and the error budget, a check of the cells for ideal elements, and the planted faults |
 | doc | the datasheet and its plots and data, design notes, the review table, review runs, design failures and the schematic against extracted table |
