@@ -716,3 +716,9 @@ Faults found in the committed files after the first release, with the fix taken.
      - Removed, gates joined to the ports.
      - ``tests/test_netlists.py``
      - Passes. Trim at tt unchanged.
+   * - S2
+     - The datasheet and README gave the open items as they stood before the replica landed.
+     - minor
+     - Both sentences now state what is open.
+     - none, a reading
+     - Corrected.

@@ -39,7 +39,7 @@ The count of units and capacitor squares of every section is in `cells/ladder.tx
 
 ## Results
 
-The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a clean clone of commit cd9a3d3, with an empty HOME, which took 27.3 minutes on 8 cores (214 tests passed). Every row of the whole filter simulates the three ladder sections drawn and extracted (capacitance only), with the reference, the trim and the top cell's wiring as schematics with estimated wire loads; the model row compares the Verilog-A model with the same transistors. signoff's status column says "on the schematic" because those blocks are not drawn. All four configurations ended in SIGNOFF PASS: `signoff run signoff/bakshift.toml` with every row met and its three planted faults caught, and `signoff run` on `signoff/section1.toml` (with its layout fault caught), `section2.toml` and `section3.toml`. The figures of the schematic and of section1 alone drawn beside these are in `doc/layout_results.rst`, and `doc/datasheet.rst` gives them as a datasheet. The clean-clone `.ci/run` of commit 9459823, which runs the filter's configuration with nine jobs, took 24.9 minutes and gave the same tables. `signoff/pending` holds three of the project's own review items and no row: the drift at a held code, the reference cascodes at the mixed corner fs, and the top trim code at ss, which reaches only 4.141 MHz, so 4 of 16 slow samples stay at code 31 below 4.092 MHz (lowest 4.063 MHz, within the 2.5 % of row trim_reach). Only a last line of SIGNOFF PASS from `signoff` is signed off.
+The tables are copied from `build/signoff/NAME/spec/table.md` of `.ci/run` on a clean clone of commit cd9a3d3, with an empty HOME, which took 27.3 minutes on 8 cores (214 tests passed). Every row of the whole filter simulates the three ladder sections drawn and extracted (capacitance only), with the reference, the trim and the top cell's wiring as schematics with estimated wire loads; the model row compares the Verilog-A model with the same transistors. signoff's status column says "on the schematic" because those blocks are not drawn. All four configurations ended in SIGNOFF PASS: `signoff run signoff/bakshift.toml` with every row met and its three planted faults caught, and `signoff run` on `signoff/section1.toml` (with its layout fault caught), `section2.toml` and `section3.toml`. The figures of the schematic and of section1 alone drawn beside these are in `doc/layout_results.rst`, and `doc/datasheet.rst` gives them as a datasheet. The clean-clone `.ci/run` of commit 9459823, which runs the filter's configuration with nine jobs, took 24.9 minutes and gave the same tables. In that run `signoff/pending` held three of the project's own review items and no row: the drift at a held code, the reference cascodes at the mixed corner fs, and the top trim code at ss, which reaches only 4.141 MHz, so 4 of 16 slow samples stay at code 31 below 4.092 MHz (lowest 4.063 MHz, within the 2.5 % of row trim_reach). Only a last line of SIGNOFF PASS from `signoff` is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
