@@ -711,7 +711,7 @@ Faults found in the committed files after the first release, with the fix taken.
      - Test or run
      - Result
    * - S1
-     - Two 0 V current probes in the trim cell stood between the reference's outputs and the cascode gates, ideal elements inside the IP.
+     - Two 0 V sources, current probes left in the trim schematic, stood between the reference's outputs and the cascode gates, ideal elements inside the IP.
      - minor
      - Removed, gates joined to the ports.
      - ``tests/test_netlists.py``

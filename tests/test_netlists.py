@@ -26,7 +26,8 @@ class NetlistError(ValueError):
 # PARSING
 
 def spice_lines(path):
-    """The lines of one file with continuations joined and comments dropped, each with its line number."""
+    """The lines of one file with continuations joined and comments dropped, each with its line number.
+    Inline comments go before the join, as in ngspice, so that a comment never swallows a continuation."""
     lines = []
     for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
         text = re.sub(r"\s[$;].*", "", raw).strip()
