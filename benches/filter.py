@@ -142,9 +142,18 @@ def command_lines(command, words, limit=COMMAND_LIMIT):
 
 
 def spice_lines(text):
-    """The lines of a SPICE netlist with continuations joined and comments dropped."""
-    joined = re.sub(r"\n\+", " ", text)
-    return [line.strip() for line in joined.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    """The lines of a SPICE netlist with comments dropped and continuations joined. End-of-line comments go
+    before the join, as in ngspice, so that a comment never swallows the continuation after it."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.sub(r"\s[$;].*", "", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
 
 
 def top_lines(open_loops=(), iref_meter=False):

@@ -128,6 +128,11 @@ Long save lines garbled
 
 With the lvt devices counted, the headroom bench's save commands failed now and then with "missing }" or an unknown command made of garbage, first with groups of 200 vectors and again, less often, with groups of 20. The shared library copies every command into a 1024-byte buffer and leaves a longer one unterminated, so what it parses past that depends on the stack. The benches now fill each save line up to 1023 characters and no further, and the wrapper refuses any longer command instead of sending it.
 
+Headroom bench blind to commented instances
+-------------------------------------------
+
+The benches' netlist reader joined continuation lines before it dropped end-of-line comments, and the headroom bench takes an instance's last word as its cell, so an instance line with a ``$`` comment named a word of the comment as its cell and was left out of the table without a word: nine devices of the reference and the trim, among them the mirror devices xpc1, xrb0 and xrc0. The reader now drops end-of-line comments first, as ngspice does. With them counted, the headroom runs at tt, at the four points of ``make review-headroom`` and at the four of ``make review-mixed``, on the cells of commit b5f8546, keep at least 91.4 mV on these devices (xpc1 at ss code 31), and no run's smallest figure comes from them.
+
 Output conductance of the lvt pair
 ----------------------------------
 

@@ -722,3 +722,9 @@ Faults found in the committed files after the first release, with the fix taken.
      - Both sentences now state what is open.
      - none, a reading
      - Corrected.
+   * - S3
+     - The headroom bench left out every instance with an end-of-line comment, nine devices of the reference and the trim.
+     - minor
+     - The shared netlist reader drops such comments before joining lines; the netlist check uses it.
+     - ``tests/test_benches.py``; headroom at the review points
+     - Passes. At least 91.4 mV on them.

@@ -123,6 +123,23 @@ def test_headroom_takes_the_last_definition(tmp_path):
     assert found == [("p", "m.xdut.xl.xm2.msky130_fd_pr__pfet_01v8", "leaf.xm2", ("a", "b", "0", "0"))]
 
 
+def test_spice_lines_drop_end_comments_before_joining():
+    text = ("* a cell\nxm1 d g s b sky130_fd_pr__pfet_01v8 w=4 $ why the width\n+ l=8 ; why the length\n"
+            "+ ad=1\n\nxr1 a b sky130_fd_pr__res_high_po w=0.35 l=40\n")
+    assert bench.spice_lines(text) == ["xm1 d g s b sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1",
+                                       "xr1 a b sky130_fd_pr__res_high_po w=0.35 l=40"]
+
+
+def test_headroom_reads_the_cell_before_an_end_comment(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt top a b\nxrb0 a b 0 0 sky130_fd_pr__pfet_01v8_lvt w=40 l=8 $ ten units; lvt for room\n"
+                     "xrbc b a 0 0 sky130_fd_pr__pfet_01v8_lvt w=40 $ the cascode\n+ l=1\n.ends top\n")
+    found = list(headroom.devices(headroom.subcircuits([cells]), "top", "xdut"))
+    assert found == [("p", "m.xdut.xrb0.msky130_fd_pr__pfet_01v8_lvt", "top.xrb0", ("a", "b", "0", "0")),
+                     ("p", "m.xdut.xrbc.msky130_fd_pr__pfet_01v8_lvt", "top.xrbc", ("b", "a", "0", "0"))]
+    assert headroom.subcircuits([cells])["top"][1][2] == "W=40 L=1"
+
+
 def test_condition_refuses_a_garbled_load(monkeypatch, tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")

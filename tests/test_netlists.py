@@ -1,7 +1,10 @@
-import re
+import sys
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from filter import spice_lines  # noqa: E402
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 KIT_PREFIX = "sky130_fd_pr__"
@@ -25,23 +28,6 @@ class NetlistError(ValueError):
 
 # PARSING
 
-def spice_lines(path):
-    """The lines of one file with continuations joined and comments dropped, each with its line number.
-    Inline comments go before the join, as in ngspice, so that a comment never swallows a continuation."""
-    lines = []
-    for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
-        text = re.sub(r"\s[$;].*", "", raw).strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{path}:{number}: continuation with no line before it")
-            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {text[1:].strip()}")
-        else:
-            lines.append((number, text))
-    return lines
-
-
 def subcircuits(paths):
     """name -> list of (instance, words) of every subcircuit in the files; anything outside a subcircuit,
     a nested or repeated definition, an include or a missing .ends is an error."""
@@ -50,9 +36,9 @@ def subcircuits(paths):
     cells = {}
     for path in paths:
         current = None
-        for number, text in spice_lines(path):
+        for text in spice_lines(Path(path).read_text()):
             words = text.lower().split()
-            where = f"{path}:{number}"
+            where = f"{path}: {text[:60]}"
             if words[0] == ".subckt":
                 if current is not None or len(words) < 2:
                     raise NetlistError(f"{where}: nested or unnamed subcircuit")
