@@ -1734,3 +1734,79 @@ The two review items of the first release were run again on the cells of commit 
 
 Both still miss the design's own windows and stay in the pending file.
 
+CI time with the netlist check
+------------------------------
+
+The clean-clone ``.ci/run`` of commit c5f551d (empty HOME, 8 cores, beside the locked rows, nothing else running) passed in 2261 s, 37.7 minutes, with 15313 s of user and 620 s of system CPU time: 272 tests, then the filter's configuration (signoff reported 1671 s for its rows and 578 s for its faults) and the four others, all five in SIGNOFF PASS. Time of every bench and fault, summed over its points: the wall time of each point from the time stamps of its command file and log, and the CPU time of the processes that worked in the point's folder, read from ``/proc`` every 0.2 s (15771 s in all against the 15934 s of the whole run, so a figure is short by about 1 % at most). Nine of the filter's jobs and the other configurations' share eight cores at the start, so a point's wall time runs about 13 % over its CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Points
+     - Wall time
+     - CPU time
+   * - trim
+     - 147
+     - 5368 s
+     - 4730 s
+   * - irr
+     - 48
+     - 2964 s
+     - 2606 s
+   * - cmfb_loop
+     - 12
+     - 1492 s
+     - 1318 s
+   * - bias_startup
+     - 12
+     - 1446 s
+     - 1275 s
+   * - im3
+     - 9
+     - 1272 s
+     - 1130 s
+   * - function
+     - 3
+     - 580 s
+     - 512 s
+   * - noise
+     - 6
+     - 551 s
+     - 483 s
+   * - model
+     - 3
+     - 272 s
+     - 238 s
+   * - cmfb_inputs_exchanged (fault)
+     - 12
+     - 1293 s
+     - 1271 s
+   * - bias_startup_open (fault)
+     - 12
+     - 1049 s
+     - 1021 s
+   * - section2_cross_units_dropped (fault)
+     - 3
+     - 259 s
+     - 235 s
+   * - replica_pole (replica configuration)
+     - 3
+     - 75 s
+     - 48 s
+   * - section1_pole (section1 configuration)
+     - 3
+     - 83 s
+     - 51 s
+   * - section2_pole (section2 configuration)
+     - 3
+     - 85 s
+     - 67 s
+   * - section3_pole (section3 configuration)
+     - 3
+     - 55 s
+     - 27 s
+
+Outside the points, the extraction and the layout checks of the five configurations took about 450 CPU s, each fault run's own extraction of the three sections 259 s in all, and signoff's own processes, the build and the tests 52 s.
+
+The clean-clone run of commit b5f8546, with the same benches about 90 minutes earlier on the same machine, took 1605 s (26.8 minutes) with 11244 CPU s, and that of commit becf48d 1769 s (29.5 minutes) with 12551 CPU s; on two cores (``taskset -c 0,1``) becf48d took 6657 s. The same benches took 42 % more CPU time in the later run of c5f551d, so the speed of the machine sets the spread of these runs, and only the faster runs keep to 30 minutes on 8 cores. At the CPU time of the run of c5f551d two cores need at least 133 minutes. The pending file keeps the CI time open (ci_time).
